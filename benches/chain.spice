@@ -1,0 +1,53 @@
+* Whole chain with its bench sources
+.include ../blocks/biops.spice
+.include ../blocks/biops_core.spice
+
+* LO, code and quadrant
+.param flo_ghz=28 flo={flo_ghz*1e9} drive=0.4 code=0 quad=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+.param qbit0={quad-2*floor(quad/2)} qbit1={floor(quad/2)-2*floor(quad/4)}
+
+* code step, off unless step_to is set
+.param step_to=-1 step_at=1n final={step_to < 0 ? code : step_to}
+.param fbit0={final-2*floor(final/2)} fbit1={floor(final/2)-2*floor(final/4)} fbit2={floor(final/4)-2*floor(final/8)}
+.param fbit3={floor(final/8)-2*floor(final/16)} fbit4={floor(final/16)-2*floor(final/32)}
+
+* supply ramps, off unless a start level is set to 0
+.param ramp=20n up_vcc=0 up_vddh=0 up_refl=0 up_refh=0
+.param from_vcc=1 from_vddh=1 from_refl=1 from_refh=1
+
+* supplies
+Vcc vcc 0 pwl(0 {vdd*from_vcc} {up_vcc} {vdd*from_vcc} {up_vcc+ramp} {vdd})
+Vddh vddh 0 pwl(0 {vddh*from_vddh} {up_vddh} {vddh*from_vddh} {up_vddh+ramp} {vddh})
+
+* LO from 2 x 50 ohm, drive is the differential Vpp at matched pins
+Vlo_p lo_src_p 0 sin(0 {drive/2} {flo} 0 0 0)
+Vlo_n lo_src_n 0 sin(0 {drive/2} {flo} 0 0 180)
+Rlo_p lo_src_p lo_p 50
+Rlo_n lo_src_n lo_n 50
+
+* bias current and string ends
+Ibias 0 ibias 100u
+Rbias ibias 0 1meg
+Vrefl refl_src 0 pwl(0 {(vdd+0.25)*from_refl} {up_refl} {(vdd+0.25)*from_refl} {up_refl+ramp} {vdd+0.25})
+Rrefl refl_src vrefl 100
+Vrefh refh_src 0 pwl(0 {(vdd+1.0)*from_refh} {up_refh} {(vdd+1.0)*from_refh} {up_refh+ramp} {vdd+1.0})
+Rrefh refh_src vrefh 100
+
+* code pins, 1.2 V CMOS with 50 ps edges through 200 ohm
+Vcode0 code0_src 0 pwl(0 {1.2*bit0} {step_at} {1.2*bit0} {step_at+50p} {1.2*fbit0})
+Rcode0 code0_src code0 200
+Vcode1 code1_src 0 pwl(0 {1.2*bit1} {step_at} {1.2*bit1} {step_at+50p} {1.2*fbit1})
+Rcode1 code1_src code1 200
+Vcode2 code2_src 0 pwl(0 {1.2*bit2} {step_at} {1.2*bit2} {step_at+50p} {1.2*fbit2})
+Rcode2 code2_src code2 200
+Vcode3 code3_src 0 pwl(0 {1.2*bit3} {step_at} {1.2*bit3} {step_at+50p} {1.2*fbit3})
+Rcode3 code3_src code3 200
+Vcode4 code4_src 0 pwl(0 {1.2*bit4} {step_at} {1.2*bit4} {step_at+50p} {1.2*fbit4})
+Rcode4 code4_src code4 200
+
+* chain and mixer load
+xdut vcc vddh 0 lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n biops
+Cload_p out_p 0 70f
+Cload_n out_n 0 70f

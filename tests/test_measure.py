@@ -1,0 +1,435 @@
+"""Known-answer tests for benches/measure.py."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQ = 28e9
+PERIOD = 1 / FREQ
+HIGH = 1.2
+
+
+# Synthetic waveforms
+
+def uneven_time(t_end, seed=1, per_period=40):
+    rng = np.random.default_rng(seed)
+    mean = PERIOD / per_period
+    steps = mean * (0.5 + rng.random(int(1.2 * t_end / mean) + 10))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end - 0.1 * mean], t_end)
+
+
+def tone(t, amplitude, lag, freq=FREQ):
+    return amplitude * np.cos(2 * np.pi * freq * t - math.radians(lag))
+
+
+def pulse_pin(t, levels, boundaries, edge=20e-12):
+    times = [0.0]
+    values = [levels[0]]
+    for boundary, before, after in zip(boundaries, levels[:-1], levels[1:]):
+        times += [boundary - edge / 2, boundary + edge / 2]
+        values += [before, after]
+    return np.interp(t, times, values)
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
+
+
+def run_cli(folder, *args):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(MEASURE), *args], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"stray stdout line: {line!r}"
+        figures[match[1]] = float(match[2])
+    return result.returncode, figures, result.stderr
+
+
+def assert_fails(folder, args, *fragments):
+    code, figures, stderr = run_cli(folder, *args)
+    assert code != 0
+    assert figures == {}
+    for fragment in fragments:
+        assert fragment in stderr, stderr
+
+
+# Phase and amplitude
+
+@pytest.mark.parametrize("lag", [30.0, 0.4, 359.6, -30.0, 181.0])
+def test_lag_on_uneven_steps(lag):
+    t = uneven_time(20 * PERIOD)
+    reference = tone(t, 0.5, 0.0)
+    signal = tone(t, 0.3, lag)
+    measured = measure.lag_deg(t, reference, signal, FREQ, t[-1], 10)
+    assert 0 <= measured < 360
+    assert measured == pytest.approx(lag % 360, abs=0.05)
+
+
+def test_amplitude_and_phase_sign():
+    t = uneven_time(20 * PERIOD, seed=2)
+    x = 0.3 * np.cos(2 * np.pi * FREQ * t + math.radians(40))
+    amplitude, phase = measure.fundamental(t, x, FREQ, t[-1], 10)
+    assert amplitude == pytest.approx(0.3, rel=0.005)
+    assert math.degrees(phase) == pytest.approx(40, abs=0.05)
+
+
+def test_window_is_the_last_cycles():
+    t = uneven_time(30 * PERIOD, seed=3)
+    x = np.where(t < 18 * PERIOD, 1.0, 0.2) * np.cos(2 * np.pi * FREQ * t)
+    amplitude, _ = measure.fundamental(t, x, FREQ, t[-1], 10)
+    assert amplitude == pytest.approx(0.2, rel=0.005)
+
+
+def test_frequency_estimate():
+    freq = 27.3e9
+    t = uneven_time(30 * PERIOD, seed=4)
+    assert measure.estimate_frequency(t, tone(t, 0.5, 70, freq), t[0], t[-1]) == pytest.approx(freq, rel=1e-4)
+    with pytest.raises(MeasureError, match="too few cycles"):
+        measure.estimate_frequency(t, tone(t, 0.5, 70, freq), t[0], 2.5 * PERIOD)
+
+
+@pytest.mark.parametrize("angle, wrapped", [(180, 180), (-180, 180), (190, -170), (-190, 170), (540, 180), (30, 30)])
+def test_wrap180(angle, wrapped):
+    assert measure.wrap180(angle) == pytest.approx(wrapped)
+
+
+# Image rejection
+
+def test_irr_hand_values():
+    assert measure.image_rejection_db(1.0, 0.0, 1.0, 95.0) == pytest.approx(27.20, abs=0.02)
+    assert measure.image_rejection_db(1.0, 0.0, 1.0, 85.0) == pytest.approx(27.20, abs=0.02)
+    gain = 10 ** (1 / 20)
+    assert measure.image_rejection_db(1.0, 0.0, gain, 90.0) == pytest.approx(24.81, abs=0.01)
+    assert measure.image_rejection_db(gain, 0.0, 1.0, 90.0) == pytest.approx(24.81, abs=0.01)
+
+
+def test_irr_cap_and_wrap():
+    assert measure.image_rejection_db(1.0, 300.0, 1.0, 30.0) == measure.IRR_CAP_DB
+    assert measure.image_rejection_db(1.0, 90.0, 1.0, 0.0) == -measure.IRR_CAP_DB
+
+
+@pytest.mark.parametrize("bad", [1, 3])
+def test_worst_irr_pair(bad):
+    states = {q: (1.0, 90.0 * q) for q in range(4)}
+    good = (bad + 2) % 4
+    states[(bad + 1) % 4] = (1.0, 90.0 * ((bad + 1) % 4) + 5)
+    states[(good + 1) % 4] = (1.0, 90.0 * ((good + 1) % 4) + 2)
+    irr, pair = measure.worst_irr(states)
+    assert pair in (bad, (bad + 1) % 4)
+    assert irr == pytest.approx(27.20, abs=0.02)
+
+
+# Code and quadrant figures
+
+def end_lags(base, arcs, steps=(90, 90, 90)):
+    lags = {}
+    start = base
+    for q, arc in enumerate(arcs):
+        lags[q, 0] = start % 360
+        lags[q, 31] = (start + arc) % 360
+        if q < 3:
+            start += steps[q]
+    return lags
+
+
+def test_covered_full_circle():
+    assert measure.covered_deg(end_lags(350, [100, 100, 100, 100])) == pytest.approx(360)
+
+
+def test_covered_with_gaps():
+    assert measure.covered_deg(end_lags(350, [70, 85, 100, 90])) == pytest.approx(335)
+
+
+def test_covered_backward_arc():
+    assert measure.covered_deg(end_lags(10, [100, 100, -20, 100])) == 0
+
+
+def test_covered_quadrant_step_too_large():
+    assert measure.covered_deg(end_lags(10, [100, 100, 100, 100], steps=(170, 90, 50))) == 0
+
+
+def test_covered_missing_state():
+    lags = end_lags(10, [100, 100, 100, 100])
+    del lags[3, 31]
+    with pytest.raises(MeasureError, match="quadrant 3 code 31"):
+        measure.covered_deg(lags)
+
+
+@pytest.mark.parametrize("arcs, worst", [([91, 97, 99, 95], 91), ([97, 99, 95, 92], 92)])
+def test_range_picks_worst(arcs, worst):
+    assert measure.range_deg(end_lags(350, arcs)) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("lags, largest, smallest", [
+    ([0, 3, 9, 8, 12], 6, -1),
+    ([12, 11, 13, 20, 22], 7, -1),
+    ([355, 358, 2, 4], 4, 2),
+])
+def test_code_steps(lags, largest, smallest):
+    assert measure.max_step(lags) == pytest.approx(largest)
+    assert measure.min_step(lags) == pytest.approx(smallest)
+
+
+# Power and stress
+
+def test_average_power():
+    t = uneven_time(20 * PERIOD, seed=5)
+    current = -0.01 * (1 + 0.5 * np.sin(2 * np.pi * FREQ * t))
+    assert measure.average_power(t, np.full_like(t, 1.5), current, t[-1], 10 * PERIOD) == pytest.approx(-0.015, rel=1e-3)
+
+
+def test_largest_pair_voltage_and_vce():
+    drain, gate, source = np.array([1.0, 1.2]), np.array([0.0, 0.1]), np.array([0.5, -0.2])
+    assert measure.largest_pair_voltage([drain, gate, source]) == pytest.approx(1.4)
+    assert measure.smallest_vce(np.array([1.0, 0.6]), np.array([0.2, 0.3])) == pytest.approx(0.3)
+    assert measure.largest_vce(np.array([1.0, 0.6]), np.array([0.2, 0.3])) == pytest.approx(0.8)
+
+
+# Command line: rotate
+
+ROTATE_ARCS = [85, 80, 95, 90]
+
+
+def rotate_lag(q, code):
+    return (350 + 90 * q + (ROTATE_ARCS[q] if code else 0)) % 360
+
+
+def rotate_amplitude(q, code):
+    return 0.15 + 0.01 * q + 0.001 * code
+
+
+def write_rotate(folder, code, order, state_length=2e-9, seed=6):
+    t = uneven_time(len(order) * state_length, seed=seed)
+    boundaries = [state_length * index for index in range(1, len(order))]
+    index = np.minimum((t // state_length).astype(int), len(order) - 1)
+    lags = np.array([rotate_lag(q, code) for q in order])[index]
+    amplitudes = np.array([rotate_amplitude(q, code) for q in order])[index]
+    out = amplitudes * np.cos(2 * np.pi * FREQ * t - np.radians(lags))
+    write_wave(folder / f"rotate_code{code}.txt", {
+        "time": t,
+        "ref": tone(t, 0.4, 0),
+        "out": out,
+        "quad0": pulse_pin(t, [HIGH * (q & 1) for q in order], boundaries),
+        "quad1": pulse_pin(t, [HIGH * (q >> 1) for q in order], boundaries),
+    })
+
+
+def test_cli_rotate(tmp_path):
+    write_rotate(tmp_path, 0, [0, 1, 2, 3])
+    write_rotate(tmp_path, 31, [2, 0, 3, 1], seed=7)
+    code, figures, stderr = run_cli(tmp_path, "rotate")
+    assert code == 0, stderr
+    assert figures["covered_deg"] == pytest.approx(345, abs=0.1)
+    for q in range(4):
+        for end in (0, 31):
+            assert figures[f"lag_q{q}_c{end}_deg"] == pytest.approx(rotate_lag(q, end), abs=0.1)
+            assert figures[f"swing_q{q}_c{end}_mvpp"] == pytest.approx(2000 * rotate_amplitude(q, end), rel=0.005)
+
+
+def test_cli_rotate_missing_quadrant(tmp_path):
+    write_rotate(tmp_path, 0, [0, 1, 2])
+    write_rotate(tmp_path, 31, [0, 1, 2, 3])
+    assert_fails(tmp_path, ["rotate"], "rotate_code0.txt", "quadrant 3 never appears")
+
+
+def test_cli_rotate_interval_too_short(tmp_path):
+    write_rotate(tmp_path, 0, [0, 1, 2, 3])
+    write_rotate(tmp_path, 31, [0, 1, 2, 3])
+    assert_fails(tmp_path, ["rotate", "--settle-ns", "1.8"], "too few cycles", "quadrant 0")
+
+
+# Command line: codes
+
+def codes_lag(code):
+    return 300 + 3 * code + (2 if code == 10 else 0)
+
+
+def write_codes(folder, skip=()):
+    for code in range(32):
+        if code in skip:
+            continue
+        t = uneven_time(0.6e-9, seed=code)
+        write_wave(folder / f"codes_c{code}.txt", {
+            "time": t,
+            "ref": tone(t, 0.4, 0),
+            "out": tone(t, 0.2 + 0.002 * code, codes_lag(code)),
+        })
+
+
+def test_cli_codes(tmp_path):
+    write_codes(tmp_path)
+    code, figures, stderr = run_cli(tmp_path, "codes")
+    assert code == 0, stderr
+    assert set(figures) == {"max_step_deg", "min_step_deg", "min_swing_mvpp", "swing_spread_db"}
+    assert figures["max_step_deg"] == pytest.approx(5, abs=0.05)
+    assert figures["min_step_deg"] == pytest.approx(1, abs=0.05)
+    assert figures["min_swing_mvpp"] == pytest.approx(400, rel=0.005)
+    assert figures["swing_spread_db"] == pytest.approx(20 * math.log10(524 / 400), abs=0.02)
+
+
+# Failures through the command line and the library
+
+def test_missing_file(tmp_path):
+    assert_fails(tmp_path, ["codes"], "codes_c0.txt", "file not found")
+    with pytest.raises(MeasureError, match="file not found"):
+        measure.read_wave(tmp_path / "codes_c0.txt")
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "codes_c0.txt").write_text("")
+    assert_fails(tmp_path, ["codes"], "codes_c0.txt", "file is empty")
+    with pytest.raises(MeasureError, match="file is empty"):
+        measure.read_wave(tmp_path / "codes_c0.txt")
+
+
+def test_garbled_file(tmp_path):
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "codes_c0.txt")
+    assert_fails(tmp_path, ["codes"], "codes_c0.txt, line 3", "'1.2x0000e-01'", "not a number")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_wave.txt", "line 3: '1.2x0000e-01' in column 'out' is not a number"),
+    ("short_row_wave.txt", "line 3: 2 values"),
+    ("nan_wave.txt", "line 3: NaN or infinite"),
+    ("backward_time_wave.txt", "line 4: time does not increase"),
+    ("no_time_wave.txt", "header must begin with 'time'"),
+])
+def test_faulty_files(name, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        measure.read_wave(CASES / name)
+
+
+def test_missing_column(tmp_path):
+    write_codes(tmp_path)
+    t = uneven_time(0.6e-9)
+    write_wave(tmp_path / "codes_c5.txt", {"time": t, "ref": tone(t, 0.4, 0)})
+    assert_fails(tmp_path, ["codes"], "codes_c5.txt", "no column 'out'")
+    with pytest.raises(MeasureError, match="no column 'out'"):
+        measure.require_columns(measure.read_wave(tmp_path / "codes_c5.txt"), ["ref", "out"], "codes_c5.txt")
+
+
+def test_too_few_cycles(tmp_path):
+    write_codes(tmp_path)
+    assert_fails(tmp_path, ["codes", "--cycles", "20"], "codes_c0.txt", "too few cycles")
+    t = uneven_time(0.6e-9)
+    with pytest.raises(MeasureError, match="too few cycles"):
+        measure.fundamental(t, tone(t, 0.2, 0), FREQ, t[-1], 20)
+
+
+# Command line: the other benches
+
+def test_cli_range(tmp_path):
+    arcs = [96, 91, 99, 94]
+    for q in range(4):
+        for code in (0, 31):
+            t = uneven_time(0.5e-9, seed=10 * q + code)
+            lag = 20 + 90 * q + (arcs[q] if code else 0)
+            write_wave(tmp_path / f"range_q{q}_c{code}.txt", {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, 0.2, lag)})
+    code, figures, stderr = run_cli(tmp_path, "range")
+    assert code == 0, stderr
+    assert figures["range_deg"] == pytest.approx(91, abs=0.05)
+    assert [figures[f"arc_q{q}_deg"] for q in range(4)] == pytest.approx(arcs, abs=0.05)
+
+
+def test_cli_irr(tmp_path):
+    gain = 10 ** (1 / 20)
+    for drive in (200, 400):
+        for code in (0, 31):
+            for q in range(4):
+                lag = 90 * q + (5 if (drive, code, q) == (200, 31, 2) else 0)
+                amplitude = 0.2 * (gain if (drive, code, q) == (400, 0, 0) else 1)
+                t = uneven_time(0.5e-9, seed=q + code)
+                write_wave(tmp_path / f"irr_a{drive}_q{q}_c{code}.txt",
+                           {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, amplitude, lag)})
+    code, figures, stderr = run_cli(tmp_path, "irr", "--drives", "200,400")
+    assert code == 0, stderr
+    assert figures["irr_a200_db"] == pytest.approx(27.2, abs=0.1)
+    assert figures["irr_a400_db"] == pytest.approx(24.81, abs=0.1)
+    assert figures["irr_db"] == figures["irr_a400_db"]
+
+
+def test_cli_settle(tmp_path):
+    step = 1e-9
+    for direction, settled, final in (("up", 103.0, 100.0), ("down", 48.5, 50.0)):
+        t = uneven_time(5e-9, seed=len(direction))
+        lag = np.select([t < step, t < 2e-9, t < 3e-9 + 10 * PERIOD], [10.0, 60.0, settled], 120.0)
+        code4 = pulse_pin(t, [0.0, HIGH] if direction == "up" else [HIGH, 0.0], [step])
+        write_wave(tmp_path / f"settle_{direction}.txt", {
+            "time": t,
+            "ref": tone(t, 0.4, 0),
+            "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(lag)),
+            "code4": code4,
+        })
+        t = uneven_time(0.5e-9, seed=9)
+        write_wave(tmp_path / f"settle_{direction}_final.txt", {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, 0.2, final)})
+    code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "2")
+    assert code == 0, stderr
+    assert figures["settle_up_deg"] == pytest.approx(3, abs=0.05)
+    assert figures["settle_down_deg"] == pytest.approx(-1.5, abs=0.05)
+    assert figures["settle_error_deg"] == pytest.approx(3, abs=0.05)
+
+
+def test_cli_power(tmp_path):
+    t = uneven_time(0.5e-9)
+    columns = {
+        "time": t,
+        "ref": tone(t, 0.4, 0),
+        "v_vdd": np.full_like(t, 1.5),
+        "i_vdd": -0.012 * (1 + 0.3 * np.cos(2 * np.pi * FREQ * t)),
+        "v_vddh": np.full_like(t, 3.3),
+        "i_vddh": np.full_like(t, -0.002),
+    }
+    write_wave(tmp_path / "power.txt", columns)
+    code, figures, stderr = run_cli(tmp_path, "power")
+    assert code == 0, stderr
+    assert figures["power_mw"] == pytest.approx(24.6, rel=1e-3)
+
+    del columns["v_vddh"]
+    write_wave(tmp_path / "power.txt", columns)
+    assert_fails(tmp_path, ["power"], "no column 'v_vddh'")
+
+
+def test_cli_stress(tmp_path):
+    t = np.linspace(0, 1e-9, 50)
+    ramp = t / t[-1]
+    write_wave(tmp_path / "stress_lo.txt", {
+        "time": t,
+        "lv_m1_d": 1.0 + 0.1 * ramp, "lv_m1_g": 0.2 + 0 * t, "lv_m1_s": 0.0 * t,
+        "hv_dac_out_d": 3.0 + 0 * t, "hv_dac_out_g": 1.0 + 0 * t, "hv_dac_out_s": 0.0 * t,
+        "npn_q1_c": 1.4 - 0.5 * ramp, "npn_q1_e": 0.2 + 0 * t,
+    })
+    write_wave(tmp_path / "stress_ramp_vdd.txt", {
+        "time": t,
+        "lv_m1_d": 1.25 * ramp, "lv_m1_g": -0.05 * ramp, "lv_m1_s": 0.0 * t,
+        "npn_q1_c": 0.0 * t, "npn_q1_e": 0.2 + 0 * t,
+    })
+    code, figures, stderr = run_cli(tmp_path, "stress")
+    assert code == 0, stderr
+    assert figures["lv_max_v"] == pytest.approx(1.30)
+    assert figures["hv_max_v"] == pytest.approx(3.0)
+    assert figures["npn_min_vce_v"] == pytest.approx(0.7)
+    assert figures["npn_max_vce_v"] == pytest.approx(1.2)
+    assert "m1 in stress_ramp_vdd.txt" in stderr
+
+    write_wave(tmp_path / "stress_lo.txt", {"time": t, "lv_m1_d": 0 * t, "lv_m1_s": 0 * t})
+    assert_fails(tmp_path, ["stress"], "stress_lo.txt", "no column 'lv_m1_g'")
