@@ -14,7 +14,7 @@
 .param fbit3={floor(final/8)-2*floor(final/16)} fbit4={floor(final/16)-2*floor(final/32)}
 
 * supply ramps, off unless a start level is set to 0
-.param ramp=20n up_vcc=0 up_vddh=0 up_refl=0 up_refh=0
+.param ramp=20n up_vcc=1n up_vddh=1n up_refl=1n up_refh=1n
 .param from_vcc=1 from_vddh=1 from_refl=1 from_refh=1
 
 * supplies

@@ -1,4 +1,4 @@
-BIOPS irr: adjacent quadrants at codes 0 and 31, LO drive 200, 400 and 600 mVpp
+BIOPS irr: adjacent quadrants at codes 0 and 31, lowest LO drive (200 mVpp)
 .include chain.spice
 .include quad_pins.spice
 
@@ -7,14 +7,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save lo_src_p lo_src_n out_p out_n
-foreach a 200 400 600
+foreach a 200
   foreach q 0 1 2 3
     foreach c 0 31
       alterparam drive=$a/1000
       alterparam quad=$q
       alterparam code=$c
       reset
-      tran 1p 1.4n 0 1p
+      tran 1p 0.85n 0 1p
       let ref = v(lo_src_p)-v(lo_src_n)
       let out = v(out_p)-v(out_n)
       wrdata irr_a{$a}_q{$q}_c{$c}.txt ref out

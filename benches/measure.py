@@ -590,6 +590,27 @@ def drive_list(text):
     return drives
 
 
+# LO removed
+
+def bench_quiet(folder, options):
+    """Largest output swing with the LO removed, over the second half of each file."""
+    paths = sorted(glob.glob(os.path.join(folder, "quiet_*.txt")))
+    if not paths:
+        raise MeasureError(f"{folder}: no quiet_*.txt files")
+    worst = 0.0
+    for path in paths:
+        name = os.path.basename(path)
+        wave = load(folder, name, ("out",))
+        t = wave["time"]
+        late = t >= t[0] + 0.5 * (t[-1] - t[0])
+        if np.count_nonzero(late) < 10:
+            raise MeasureError(f"{name}: too few points in the second half of the run")
+        swing = float(np.ptp(wave["out"][late]))
+        note(f"{name}: {swing * 1000:.3f} mVpp")
+        worst = max(worst, swing)
+    return [("quiet_out_mvpp", worst * 1000)]
+
+
 # Tank resonance
 
 COIL_HENRY = 200e-12
@@ -675,6 +696,7 @@ BENCHES = {
     "power": bench_power,
     "stress": bench_stress,
     "tank": bench_tank,
+    "quiet": bench_quiet,
 }
 
 
@@ -701,6 +723,7 @@ def parser():
                         help="start of the window after the step (default 10)")
     bench("power", 10, "power from the supply rails")
     bench("stress", None, "device terminal voltages")
+    bench("quiet", None, "output swing with the LO removed")
     tank = bench("tank", 10, "tank f0 and loaded Q against vtune")
     tank.add_argument("--low", type=float, default=0.25, help="vtune - vcc at code 0 (default 0.25)")
     tank.add_argument("--high", type=float, default=1.0, help="vtune - vcc at code 31 (default 1.0)")

@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save lo_src_p lo_src_n vcc vddh refl_src refh_src i(vcc) i(vddh) i(vrefl) i(vrefh)
-tran 1p 1.4n 0 1p
+tran 1p 0.85n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let v_vcc = v(vcc)
 let i_vcc = i(vcc)

@@ -12,7 +12,7 @@ save lo_src_p lo_src_n out_p out_n code4
 alterparam code=0
 alterparam step_to=31
 reset
-tran 1p 11.4n 0 1p
+tran 1p 11.2n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_up.txt ref out code4
@@ -20,7 +20,7 @@ wrdata settle_up.txt ref out code4
 alterparam code=31
 alterparam step_to=0
 reset
-tran 1p 11.4n 0 1p
+tran 1p 11.2n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_down.txt ref out code4
@@ -29,14 +29,14 @@ wrdata settle_down.txt ref out code4
 alterparam step_to=-1
 alterparam code=31
 reset
-tran 1p 1.4n 0 1p
+tran 1p 0.85n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_up_final.txt ref out
 
 alterparam code=0
 reset
-tran 1p 1.4n 0 1p
+tran 1p 0.85n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_down_final.txt ref out

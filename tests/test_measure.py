@@ -433,3 +433,64 @@ def test_cli_stress(tmp_path):
 
     write_wave(tmp_path / "stress_lo.txt", {"time": t, "lv_m1_d": 0 * t, "lv_m1_s": 0 * t})
     assert_fails(tmp_path, ["stress"], "stress_lo.txt", "no column 'lv_m1_g'")
+
+
+# Tank resonance fit
+
+TANK_FREQS = np.array([20, 22, 24, 26, 28, 30, 32, 35, 38]) * 1e9
+
+
+def tank_response(f0, quality, gain=0.8, delay=6e-12):
+    detune = TANK_FREQS / f0 - f0 / TANK_FREQS
+    return gain * np.exp(-2j * np.pi * TANK_FREQS * delay) / (1 + 1j * quality * detune)
+
+
+@pytest.mark.parametrize("f0, quality", [(24e9, 5.0), (33e9, 2.5)])
+def test_fit_resonance_known_tank(f0, quality):
+    fit = measure.fit_resonance(TANK_FREQS, tank_response(f0, quality))
+    assert fit["f0"] == pytest.approx(f0, rel=0.003)
+    assert fit["q"] == pytest.approx(quality, abs=0.05)
+    assert fit["gain"] == pytest.approx(0.8, rel=0.01)
+    assert fit["delay"] == pytest.approx(6e-12, abs=0.1e-12)
+
+
+def test_fit_resonance_needs_frequencies():
+    with pytest.raises(MeasureError, match="at least 5"):
+        measure.fit_resonance(TANK_FREQS[:3], tank_response(28e9, 4.0)[:3])
+
+
+def test_tank_cli_ratio(tmp_path):
+    t = np.linspace(0, 0.6e-9, 4000)
+    for lift, f0 in ((0.25, 36e9), (1.0, 24e9)):
+        for freq in TANK_FREQS:
+            detune = freq / f0 - f0 / freq
+            response = 0.5 / (1 + 1j * 4.0 * detune)
+            ref = np.cos(2 * np.pi * freq * t)
+            tank = abs(response) * np.cos(2 * np.pi * freq * t + np.angle(response))
+            rows = np.column_stack((t, ref, tank))
+            np.savetxt(tmp_path / f"tank_v{lift}_f{freq / 1e9:g}.txt", rows, header="time ref tank", comments="")
+    result = subprocess.run([sys.executable, str(MEASURE), "tank"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"(\w+) = (\S+)", result.stdout))
+    assert float(figures["f0_low_ghz"]) == pytest.approx(36.0, rel=0.005)
+    assert float(figures["f0_high_ghz"]) == pytest.approx(24.0, rel=0.005)
+    assert float(figures["cap_ratio"]) == pytest.approx((36 / 24) ** 2, rel=0.01)
+
+
+# LO removed
+
+def test_quiet_picks_the_worst_file_in_both_orders(tmp_path):
+    t = np.linspace(0, 2e-9, 2001)
+    settled = np.where(t > 0.9e-9, 1.0, 0.0)
+    for first, second in ((0.004, 0.020), (0.020, 0.004)):
+        for name, amplitude in (("quiet_a.txt", first), ("quiet_b.txt", second)):
+            out = amplitude / 2 * np.sin(2 * np.pi * 5e9 * t) * settled + 0.3 * (1 - settled)
+            np.savetxt(tmp_path / name, np.column_stack((t, out)), header="time out", comments="")
+        figures = measure.bench_quiet(str(tmp_path), None)
+        assert figures == [("quiet_out_mvpp", pytest.approx(20.0, rel=0.01))]
+
+
+def test_quiet_needs_files(tmp_path):
+    with pytest.raises(MeasureError, match="no quiet"):
+        measure.bench_quiet(str(tmp_path), None)

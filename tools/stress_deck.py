@@ -99,7 +99,7 @@ def main():
         for ghz in BAND_GHZ:
             label = str(ghz).replace(".", "p")
             out += [f"alterparam drive=0.6", f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
-                    "reset", "tran 1p 1.4n 0 1p", *lo_lets,
+                    "reset", "tran 1p 0.85n 0 1p", *lo_lets,
                     f"wrdata stress_lo_c{code}_f{label}.txt " + " ".join(lo_names), ""]
     out += ["* supply ramps with the LO off, every order of vcc, vddh, vrefl and vrefh",
             "alterparam drive=0", "alterparam code=31",
