@@ -1,7 +1,10 @@
-BIOPS quiet: LO removed at codes 0 and 31, every quadrant, nothing may oscillate
+BIOPS quiet: LO removed after a kick, codes 0 and 31 in every quadrant, nothing may oscillate
 .include chain.spice
 .include quad_pins.spice
 .param drive=0
+
+* 20 ps, 1 mA differential kick into the LO pins, so an unstable loop has something to grow from
+Ikick lo_p lo_n pulse(0 1m 0.1n 5p 5p 20p 10)
 
 .control
 set wr_singlescale
@@ -13,7 +16,7 @@ foreach q 0 1 2 3
     alterparam quad=$q
     alterparam code=$c
     reset
-    tran 1p 2n 0 2p
+    tran 1p 3n 0 2p
     let out = v(out_p)-v(out_n)
     wrdata quiet_q{$q}_c{$c}.txt out
   end
