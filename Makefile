@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all test unit signoff tank stress-deck plots clean
+.PHONY: all test unit signoff tank stress-deck clean
 
 all:
 	signoff sim signoff/biops.toml rotate --corner tt
@@ -26,6 +26,7 @@ tank:
 	  signoff sim signoff/biops.toml tank --corner $$corner | tee build/tank/$$corner.log && \
 	  cp build/signoff/biops.sim.tank/spec/tank/$$corner/tank_table.txt build/tank/$$corner.txt || exit 1; \
 	done
+	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/tank_report.py build/tank doc
 
 stress-deck:

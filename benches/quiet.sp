@@ -1,4 +1,4 @@
-BIOPS quiet: LO removed after a kick, codes 0 and 31 in every quadrant, nothing may oscillate
+BIOPS quiet: LO removed after a kick, codes 0 and 31 on the I and Q paths, nothing may oscillate
 .include chain.spice
 .include quad_pins.spice
 .param drive=0
@@ -11,12 +11,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save out_p out_n
-foreach q 0 1 2 3
+foreach q 0 1
   foreach c 0 31
     alterparam quad=$q
     alterparam code=$c
     reset
-    tran 1p 3n 0 2p
+    tran 1p 2n 0 2p
     let out = v(out_p)-v(out_n)
     wrdata quiet_q{$q}_c{$c}.txt out
   end

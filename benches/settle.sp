@@ -8,11 +8,12 @@ set wr_vecnames
 set numdgt=12
 save lo_src_p lo_src_n out_p out_n code4
 
-* 0 to 31 and back, step at 1 ns, read at 11 ns
+* 0 to 31 and back, step at 0.5 ns, read at 10.5 ns
 alterparam code=0
 alterparam step_to=31
+alterparam step_at=0.5n
 reset
-tran 1p 11.2n 0 1p
+tran 1p 10.8n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_up.txt ref out code4
@@ -20,7 +21,7 @@ wrdata settle_up.txt ref out code4
 alterparam code=31
 alterparam step_to=0
 reset
-tran 1p 11.2n 0 1p
+tran 1p 10.8n 0 1p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_down.txt ref out code4

@@ -14,7 +14,8 @@ TERMINALS = {"sg13_lv_nmos": ("lv", "dgs"), "sg13_lv_pmos": ("lv", "dgs"),
              "sg13_hv_nmos": ("hv", "dgs"), "sg13_hv_pmos": ("hv", "dgs"),
              "npn13G2": ("npn", "cbe")}
 PASSIVES = {"cap_cmim", "rppd", "rhigh", "rsil", "coil"}
-BAND_GHZ = [20, 22, 24, 24.25, 26, 28, 29.5, 30, 32, 34, 36, 38, 40]
+# each code across its own tank resonance (about 36 GHz at code 0, 22 GHz at code 31) and the band edges
+BAND_GHZ = {0: [24.25, 29.5, 33, 35, 37, 39], 31: [20, 21.5, 23, 24.25, 29.5]}
 RAMP_NS = 5
 
 
@@ -95,8 +96,8 @@ def main():
            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
            "save " + " ".join(nodes), "",
            "* LO on, each code through its own tank resonance and the band edges"]
-    for code in (0, 31):
-        for ghz in BAND_GHZ:
+    for code, band in BAND_GHZ.items():
+        for ghz in band:
             label = str(ghz).replace(".", "p")
             out += [f"alterparam drive=0.6", f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
                     "reset", "tran 1p 0.85n 0 1p", *lo_lets,
