@@ -35,7 +35,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 5
      - Power-up in the wrong order overstresses the cascodes, and string ends before vddh forward-bias the tree's PMOS wells.
      - Device overstress
-     - Supply interlock that keeps the tree open until vcc and both references are up, a pull of vtune to vcc, tree wells on the higher of vcc and vrefh.
+     - A root switch that opens the tree while vcc is absent, a pull of vtune to vcc, a clamp of vtune at vcc - Vt, and tree wells on the higher of vcc and vrefh. Still open: with vcc up and a string end at 0 V the clamp loses to the tree and the cascode sees 1.396 V (pending).
      - stress: supply ramps in all 24 orders of vcc, vddh, vrefl and vrefh with the LO off
    * - 6
      - No sg13_hv limit was stated, and the level shifters see the whole 3.465 V rail at ff_hot.
@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 8
      - A codes bench that steps the DAC through 32 settlings takes 25 to 50 minutes on one thread.
      - CI over its window
-     - Every state starts from its own operating point (alterparam and reset in one deck) and runs 0.85 ns. The run time is measured and recorded in the README.
+     - Every state starts from its own operating point (alterparam and reset in one deck) and runs 0.85 ns. The sign-off run still takes about 46 minutes on 8 cores, over the 30 minute aim (README).
      - CI wall time in the README
    * - 9
      - HBT area mismatch is larger than budgeted (10 % sigma at any size).
@@ -70,7 +70,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 12
      - With vcc up and the references still at 0 V, an interlock that waits only for vcc connects the string and pulls vtune to 0 V, so the cascodes see 1.575 V gate to drain. Tree wells on vrefh would also clamp vtune near 0.7 V.
      - Device overstress
-     - The tree closes only when vcc and both references are up, and the wells sit on the higher of vcc and vrefh. The stress bench ramps both references on their own.
+     - The stress bench ramps both references on their own, and the wells sit on the higher of vcc and vrefh. The case holds: the first-cut interlock waits only for vcc and the bench shows 1.396 V gate to drain with a reference at 0 V. The root switch must also open on a missing reference (pending).
      - stress: vrefl and vrefh ramp as independent supplies in all 24 orders
 
 The reviewers also noted three gaps without a failing case. The LO-removed run is now the quiet bench, a row of our own configuration. Floating digital pins and a 20 % error in ibias are not simulated yet.

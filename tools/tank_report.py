@@ -34,7 +34,7 @@ def main(source, target):
     bottom.set_ylabel("loaded Q")
     bottom.set_xlabel("vtune - vcc (V)")
     top.legend()
-    top.set_title("Tank of phase_shifter with output_buffer, schematic, transient fit")
+    top.set_title("phase_shifter with output_buffer, schematic, transient fit")
     figure.tight_layout()
     figure.savefig(target / "tank.png", dpi=90)
 

@@ -1,5 +1,5 @@
-* I/Q generator testbench, corner header /tmp/w/hdr_tt.sp (swap for hdr_ss_cold.sp or hdr_ff_hot.sp)
-.include /tmp/w/hdr_tt.sp
+* I/Q generator testbench for input_buffer and polyphase, run by hand from this folder
+* Put the kit's corner .lib lines, .temp and .param vdd (as a signoff run deck has them) above this line.
 .include ../../blocks/input_buffer.spice
 .include ../../blocks/polyphase.spice
 

@@ -18,7 +18,29 @@ Phase is the lag of the output fundamental behind the LO. Each quadrant step add
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/biops.toml` on the netlists of this commit, at the corners tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The tank figures come from `make tank` on the same netlists. Rows that the specification holds on extracted transistors are listed in signoff/pending until the core is drawn.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 | met |
+| phase_range, worst quadrant at 26.5 / 28 / 29.5 GHz | at least 90 deg | 98.4 / 99.5 / 94.2 | 94.1 / 93.4 / 88.1 | 100.6 / 102.2 / 96.4 | pending: extracted row, and ss_cold at 29.5 GHz is short |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 76.4 / 86.9 / 94.1 | 72.3 / 83.2 / 90.4 | 81.0 / 90.2 / 96.6 | printed, gates nothing |
+| phase_step, largest code step at 28 GHz | at most 8 deg | 4.86 | 5.21 | 4.81 | pending: extracted row |
+| phase_monotonic, smallest code step | at least 0 deg | 1.16 | 0.50 | 0.91 | pending: extracted row |
+| out_swing, lowest code swing | at least 300 mVpp | 1028 | 922 | 1030 | pending: extracted row |
+| swing_flatness | at most 3 dB | 2.51 | 2.87 | 2.33 | pending: extracted row |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 58.2 / 60.8 / 59.6 | 60.8 / 47.9 / 37.6 | 39.8 / 49.4 / 63.3 | met |
+| irr_mismatch, 10 samples at tt | at least 25 dB | 4.8 worst | | | pending: offset through the DC-coupled selector (doc/failures.rst) |
+| settle, 10 ns after a full-scale step | at most 2 deg | 0.33 | 0.44 | 0.43 | met |
+| power at tt | at most 36 mW | 34.4 | | | met |
+| lv_stress | at most 1.32 V | 1.396 | 1.391 | 1.337 | pending: supply ramps with a string end still at 0 V (signoff/pending) |
+| irr_drive (own row), 400 and 600 mVpp at tt | at least 25 dB | 45.8 worst | | | met |
+| quiet (own row), output after a kick with the LO removed | at most 10 mV | 0.003 | 0.007 | 0.001 | met |
+| model, logic rows | | | | | pending: not built |
+
+The stress bench also prints hv_max_v of 3.35 V at tt, 3.19 V at ss_cold and 3.52 V at ff_hot, each on a level-shifter driver NMOS during a supply ramp, which is over the 3.3 V rating of the sg13_hv devices by up to 0.22 V, and npn_min_vce_v of 0.006, -0.25 and 0.03 V at 600 mVpp drive with the LO swept from 20 to 39 GHz. Neither is a row. Both stand as open work in the closing of the corners.
+
+The tank of the phase-shift stage moves from 34.4 to 36.0 GHz at code 0 to 22.5 to 23.0 GHz at code 31, a capacitance ratio of 2.34 to 2.45 against the 1.65 the range needs (doc/tank.rst, with its plot and table).
 
 ## Running it
 
@@ -42,7 +64,9 @@ Two commands do everything on a fresh machine with the tools below:
 | IHP SG13G2 (ihp-sg13g2 under PDK_ROOT) | Device models |
 | Python 3 with numpy and pytest | The measurement module and its tests; matplotlib for `make tank` only |
 
-RUNTIME
+### Run time
+
+One `signoff run signoff/biops.toml` on this machine's 8 cores took 2646 s (44 minutes): 2415 s for the specification rows and 229 s for the planted fault, with two other simulations running beside it. The whole chain with its phase DAC runs at about 10 s per simulated ns on one thread at reltol=1e-3 (the range deck at tt: 8 states of 0.85 ns in 94 s including the operating points). The irr row's 10 mismatch samples are the largest share of the work. This is over the 30 minutes we aim at for CI.
 
 ## Layout of the repository
 
