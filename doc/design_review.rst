@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 8
      - A codes bench that steps the DAC through 32 settlings takes 25 to 50 minutes on one thread.
      - CI over its window
-     - Every state starts from its own operating point (alterparam and reset in one deck) and runs 0.85 ns. The sign-off run still takes about 46 minutes on 8 cores, over the 30 minute aim (README).
+     - Every state starts from its own operating point (alterparam and reset in one deck) and runs 0.85 ns. The sign-off run still takes about 35 minutes on 8 cores, over the 30 minute aim (README).
      - CI wall time in the README
    * - 9
      - HBT area mismatch is larger than budgeted (10 % sigma at any size).

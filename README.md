@@ -66,7 +66,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 ### Run time
 
-One `signoff run signoff/biops.toml` on this machine's 8 cores took 2646 s (44 minutes): 2415 s for the specification rows and 229 s for the planted fault, with two other simulations running beside it. The whole chain with its phase DAC runs at about 10 s per simulated ns on one thread at reltol=1e-3 (the range deck at tt: 8 states of 0.85 ns in 94 s including the operating points). The irr row's 10 mismatch samples are the largest share of the work. This is over the 30 minutes we aim at for CI.
+A whole `.ci/run` in a fresh clone with an empty HOME took 2078 s (35 minutes) on this machine's 8 cores: 1883 s for the specification rows, 167 s for the planted fault, and the rest for installs and the 55 unit tests. The whole chain with its phase DAC runs at about 10 s per simulated ns on one thread at reltol=1e-3 (the range deck at tt: 8 states of 0.85 ns in 94 s including the operating points). The irr row's 10 mismatch samples are the largest share of the work. This is over the 30 minutes we aim at for CI.
 
 ## Layout of the repository
 
