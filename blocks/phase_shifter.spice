@@ -7,7 +7,7 @@ XQ1 col_p in_p emit gnd npn13G2 Nx=2
 XQ2 col_n in_n emit gnd npn13G2 Nx=2
 
 * cascodes, drains on the tank
-* 120u/0.13u: tank from about 95 to 250 fF per side over the string span, nothing added
+* 120u/0.13u: tank from about 100 to 245 fF per side over the string span (tank bench, tt), nothing added
 XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=120u l=0.13u ng=24
 XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=120u l=0.13u ng=24
 
