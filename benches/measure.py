@@ -483,7 +483,12 @@ def bench_power(folder, options):
         for rail in rails:
             # The source current is negative while it delivers power.
             rail_mw = -1000 * average_power(t, wave[f"v_{rail}"], wave[f"i_{rail}"], t[-1], window)
-            note(f"{rail}: {rail_mw:.3f} mW")
+            # A rail that sinks current on average still costs its regulator power, so it is never a credit.
+            if rail_mw < 0:
+                note(f"{rail}: sinks {-rail_mw:.3f} mW, counted as 0")
+                rail_mw = 0.0
+            else:
+                note(f"{rail}: {rail_mw:.3f} mW")
             total += rail_mw
     except MeasureError as error:
         raise MeasureError(f"{filename}: {error}") from None

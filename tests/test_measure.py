@@ -409,6 +409,32 @@ def test_cli_power(tmp_path):
     assert_fails(tmp_path, ["power"], "no column 'v_vddh'")
 
 
+def test_cli_power_sinking_rail(tmp_path):
+    t = uneven_time(0.5e-9)
+    columns = {
+        "time": t,
+        "ref": tone(t, 0.4, 0),
+        "v_vdd": np.full_like(t, 1.5),
+        "i_vdd": np.full_like(t, -0.012),
+        "v_vrefl": np.full_like(t, 3.3),
+        "i_vrefl": np.full_like(t, 0.00008),
+        "v_vrefh": np.full_like(t, 3.3),
+        "i_vrefh": np.full_like(t, -0.00015),
+    }
+    write_wave(tmp_path / "power.txt", columns)
+    code, figures, stderr = run_cli(tmp_path, "power")
+    assert code == 0, stderr
+    assert figures["power_mw"] == pytest.approx(18.0 + 0.495, rel=1e-4)
+    assert "vrefl: sinks" in stderr
+
+    columns["i_vrefl"], columns["i_vrefh"] = columns["i_vrefh"], columns["i_vrefl"]
+    write_wave(tmp_path / "power.txt", columns)
+    code, figures, stderr = run_cli(tmp_path, "power")
+    assert code == 0, stderr
+    assert figures["power_mw"] == pytest.approx(18.0 + 0.495, rel=1e-4)
+    assert "vrefh: sinks" in stderr
+
+
 def test_cli_stress(tmp_path):
     t = np.linspace(0, 1e-9, 50)
     ramp = t / t[-1]
