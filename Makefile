@@ -4,17 +4,20 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all test unit signoff tank stress-deck clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all test unit signoff layout layout-png tank stress-deck clean
 
 all:
 	signoff sim signoff/biops.toml rotate --corner tt
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -28,6 +31,14 @@ tank:
 	done
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/tank_report.py build/tank doc
+
+# drawn core: GDS for DRC, LVS and extraction, never committed
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/biops_core.py build/layout/biops_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/biops_core_png.py build/layout/biops_core.gds doc/biops_core_layout.png
 
 stress-deck:
 	$(PYTHON) tools/stress_deck.py

@@ -387,6 +387,20 @@ def bench_range(folder, options):
     return figures
 
 
+def bench_core(folder, options):
+    states = {}
+    for end in ("low", "high"):
+        filename = f"core_{end}.txt"
+        wave = load(folder, filename, ("ref", "out"))
+        t = wave["time"]
+        states[end] = measure_state(wave, filename, t[0], t[-1], options.cycles)
+
+    # The arc is the lag gained from the low to the high string end, so a backward arc is negative.
+    return [("range_deg", wrap180(states["high"][1] - states["low"][1])),
+            ("swing_low_mvpp", 2000 * states["low"][0]),
+            ("swing_high_mvpp", 2000 * states["high"][0])]
+
+
 def bench_codes(folder, options):
     lags = []
     swings = []
@@ -426,34 +440,68 @@ def bench_irr(folder, options):
     return figures
 
 
-def bench_settle(folder, options):
-    errors = {}
-    for direction in ("up", "down"):
-        filename = f"settle_{direction}.txt"
-        wave = load(folder, filename, ("ref", "out", "code4"))
-        t = wave["time"]
-        t_start = step_time(t, wave["code4"], filename) + options.after_ns * 1e-9
-        try:
-            freq = estimate_frequency(t, wave["ref"], t_start, t[-1])
-        except MeasureError as error:
-            raise MeasureError(f"{filename}: {error}") from None
-        t_stop = t_start + options.cycles / freq
-        if t_stop > t[-1]:
+def settled_error(folder, name, step, options, same_window=False):
+    """Lag after a step, `after_ns` past it, less the lag of the static run at the final state.
+
+    The static run is read over its last cycles, or over the same window as the step when
+    `same_window` is set, for a final state that is itself still drifting at the end of a short run.
+    """
+    filename = f"settle_{name}.txt"
+    wave = load(folder, filename, ("ref", "out"))
+    t = wave["time"]
+    t_start = step(wave, filename) + options.after_ns * 1e-9
+    try:
+        freq = estimate_frequency(t, wave["ref"], t_start, t[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{filename}: {error}") from None
+    t_stop = t_start + options.cycles / freq
+    if t_stop > t[-1]:
+        raise MeasureError(
+            f"{filename}: too few cycles: {options.cycles} cycles from {t_start * 1e9:.4f} ns end after "
+            f"the file at {t[-1] * 1e9:.4f} ns")
+    settled = measure_state(wave, filename, t_start, t_stop, options.cycles, freq)[1]
+
+    final_name = f"settle_{name}_final.txt"
+    final = load(folder, final_name, ("ref", "out"))
+    if same_window:
+        if final["time"][0] > t_start or final["time"][-1] < t_stop:
             raise MeasureError(
-                f"{filename}: too few cycles: {options.cycles} cycles from {t_start * 1e9:.4f} ns end after "
-                f"the file at {t[-1] * 1e9:.4f} ns")
-        settled = measure_state(wave, filename, t_start, t_stop, options.cycles, freq)[1]
-
-        final_name = f"settle_{direction}_final.txt"
-        final = load(folder, final_name, ("ref", "out"))
+                f"{final_name}: too few cycles: the window {t_start * 1e9:.4f} ns to {t_stop * 1e9:.4f} ns does not "
+                f"fit in the file ({final['time'][0] * 1e9:.4f} ns to {final['time'][-1] * 1e9:.4f} ns)")
+        final_lag = measure_state(final, final_name, t_start, t_stop, options.cycles, freq)[1]
+    else:
         final_lag = measure_state(final, final_name, final["time"][0], final["time"][-1], FINAL_CYCLES)[1]
-        errors[direction] = wrap180(settled - final_lag)
-        note(f"{direction}: lag {settled:.3f} deg after the step, {final_lag:.3f} deg static")
+    note(f"{name}: lag {settled:.3f} deg after the step, {final_lag:.3f} deg static")
+    return wrap180(settled - final_lag)
 
+
+def code_step(wave, source):
+    require_columns(wave, ("code4",), source)
+    return step_time(wave["time"], wave["code4"], source)
+
+
+def quadrant_step(wave, source):
+    require_columns(wave, ("quad0", "quad1"), source)
+    intervals = quadrant_intervals(wave["time"], wave["quad0"], wave["quad1"])
+    if len(intervals) != 2:
+        raise MeasureError(
+            f"{source}: the quadrant pins pass through {len(intervals)} states "
+            f"({', '.join(str(q) for q, _, _ in intervals)}), exactly one quadrant step is expected")
+    (before, _, step), (after, _, _) = intervals
+    note(f"{source}: quadrant {before} to {after} at {step * 1e9:.4f} ns")
+    return step
+
+
+def bench_settle(folder, options):
+    up = settled_error(folder, "up", code_step, options)
+    down = settled_error(folder, "down", code_step, options)
+    quadrant = settled_error(folder, "quadrant", quadrant_step, options, same_window=True)
     return [
-        ("settle_error_deg", max(abs(error) for error in errors.values())),
-        ("settle_up_deg", errors["up"]),
-        ("settle_down_deg", errors["down"]),
+        ("settle_error_deg", max(abs(up), abs(down))),
+        ("settle_up_deg", up),
+        ("settle_down_deg", down),
+        ("settle_quadrant_deg", abs(quadrant)),
+        ("settle_quadrant_signed_deg", quadrant),
     ]
 
 
@@ -495,7 +543,7 @@ def bench_power(folder, options):
     return [("power_mw", total)]
 
 
-TERMINALS = {"lv": ("d", "g", "s"), "hv": ("d", "g", "s"), "npn": ("c", "e")}
+TERMINALS = {"lv": ("d", "g", "s"), "hv": ("d", "g", "s"), "npn": ("c", "b", "e")}
 
 
 def stress_devices(wave, source):
@@ -519,46 +567,54 @@ def stress_devices(wave, source):
     return devices
 
 
+def largest_bc_forward(base, collector):
+    return float(np.max(base - collector))
+
+
 def bench_stress(folder, options):
     paths = sorted(glob.glob(os.path.join(folder, "stress_*.txt")))
     if not paths:
         raise MeasureError(f"no stress_*.txt files in {folder}")
 
-    worst = {"lv": None, "hv": None}
-    vce_low = vce_high = None
-    npn_elsewhere = False
+    # highest first, except the smallest Vce
+    worst = {"lv": None, "hv": None, "vce_low": None, "vce_high": None, "bc": None}
+
+    def keep(key, value, device, filename, low=False):
+        if worst[key] is None or (value < worst[key][0] if low else value > worst[key][0]):
+            worst[key] = (value, device, filename)
+
+    npn_in_ramps = False
     for path in paths:
         filename = os.path.basename(path)
+        lo_on = not filename.startswith("stress_ramp")
         devices = stress_devices(read_wave(path), filename)
         for (kind, device), terminals in devices.items():
-            if kind in worst:
-                voltage = largest_pair_voltage([terminals[name] for name in TERMINALS[kind]])
-                if worst[kind] is None or voltage > worst[kind][0]:
-                    worst[kind] = (voltage, device, filename)
-            elif filename.startswith("stress_lo"):
-                low = smallest_vce(terminals["c"], terminals["e"])
-                high = largest_vce(terminals["c"], terminals["e"])
-                vce_low = low if vce_low is None else min(vce_low, low)
-                vce_high = high if vce_high is None else max(vce_high, high)
+            if kind in ("lv", "hv"):
+                keep(kind, largest_pair_voltage([terminals[name] for name in TERMINALS[kind]]), device, filename)
+            elif lo_on:
+                keep("vce_low", smallest_vce(terminals["c"], terminals["e"]), device, filename, low=True)
+                keep("vce_high", largest_vce(terminals["c"], terminals["e"]), device, filename)
+                keep("bc", largest_bc_forward(terminals["b"], terminals["c"]), device, filename)
             else:
-                npn_elsewhere = True
+                npn_in_ramps = True
 
     if worst["lv"] is None:
         raise MeasureError(f"no lv_<device>_<d|g|s> columns in {', '.join(os.path.basename(p) for p in paths)}")
-    figures = [("lv_max_v", worst["lv"][0])]
-    note(f"worst sg13_lv device: {worst['lv'][1]} in {worst['lv'][2]} ({worst['lv'][0]:.4f} V)")
+    labels = [("lv", "lv_max_v", "worst sg13_lv device"), ("hv", "hv_max_v", "worst sg13_hv device"),
+              ("vce_low", "npn_min_vce_v", "lowest npn13G2 Vce"), ("vce_high", "npn_max_vce_v", "highest npn13G2 Vce"),
+              ("bc", "npn_bc_max_v", "highest npn13G2 base-collector forward voltage")]
+    figures = []
+    for key, figure, text in labels:
+        if worst[key] is not None:
+            value, device, filename = worst[key]
+            figures.append((figure, value))
+            note(f"{text}: {device} in {filename} ({value:.4f} V)")
 
-    if worst["hv"] is not None:
-        figures.append(("hv_max_v", worst["hv"][0]))
-        note(f"worst sg13_hv device: {worst['hv'][1]} in {worst['hv'][2]} ({worst['hv'][0]:.4f} V)")
-    else:
+    if worst["hv"] is None:
         note("no sg13_hv devices probed")
-
-    if vce_low is not None:
-        figures += [("npn_min_vce_v", vce_low), ("npn_max_vce_v", vce_high)]
-    elif npn_elsewhere:
-        raise MeasureError("npn columns found, but no stress_lo*.txt file gives the npn figures")
-    else:
+    if worst["bc"] is None:
+        if npn_in_ramps:
+            raise MeasureError("npn columns found, but no file with the LO on gives the npn figures")
         note("no npn devices probed")
     return figures
 
@@ -695,6 +751,7 @@ def bench_tank(folder, options):
 BENCHES = {
     "rotate": bench_rotate,
     "range": bench_range,
+    "core": bench_core,
     "codes": bench_codes,
     "irr": bench_irr,
     "settle": bench_settle,
@@ -720,10 +777,11 @@ def parser():
     rotate.add_argument("--settle-ns", type=non_negative_float, default=1.0,
                         help="settling time after each quadrant change (default 1.0)")
     bench("range", 10, "worst phase range of a quadrant")
+    bench("core", 10, "phase range of the core alone between the string ends")
     bench("codes", 10, "phase steps and swing over the 32 codes")
     irr = bench("irr", 10, "image rejection of adjacent quadrants")
     irr.add_argument("--drives", type=drive_list, required=True, help="LO drives in mVpp, e.g. 200,400,600")
-    settle = bench("settle", 5, "phase error after a full-scale code step")
+    settle = bench("settle", 5, "phase error after a full-scale code step and a quadrant step")
     settle.add_argument("--after-ns", type=non_negative_float, default=10.0,
                         help="start of the window after the step (default 10)")
     bench("power", 10, "power from the supply rails")

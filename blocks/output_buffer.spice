@@ -1,14 +1,31 @@
 * Limiting output buffer with a fixed second resonance
 .subckt output_buffer vcc gnd vbn in_p in_n out_p out_n
 
-* limiting pair, bases on the phase-shifter tank at vcc
-* Nx=2: 1.5 mA per side, limits from about 0.1 V per side
-XQ1 out_n in_p emit gnd npn13G2 Nx=2
-XQ2 out_p in_n emit gnd npn13G2 Nx=2
+* base coupling from the tank
+* Bases on the tank at vcc swing against collectors at vcc, which put the base-collector
+* junction 0.56 V forward at mid codes. The bases now sit 0.25 V lower.
+* 150 fF: five times the buffer input, top plate on the tank
+XCC1 in_p base_p cap_cmim w=10u l=10u
+XCC2 in_n base_n cap_cmim w=10u l=10u
+* 3 kohm each: through the coupling cap a lower value loads the tank and costs Q
+XRB1 base_p bias gnd rppd w=0.5u l=5.65u
+XRB2 base_n bias gnd rppd w=0.5u l=5.65u
+
+* base bias
+* 2.5 kohm at 0.1 mA: vcc - 0.25 V
+XRrep vcc bias gnd rppd w=0.5u l=4.57u
+* 2 kohm more keeps the replica NMOS drain under 1.32 V at 1.575 V vcc
+XRdrop bias rep_d gnd rppd w=0.5u l=3.62u
+XMrep rep_d vbn gnd gnd sg13_lv_nmos w=10u l=0.5u
+
+* limiting pair
+* Nx=2: 1.2 mA per side, limits from about 0.1 V per side
+XQ1 out_n base_p emit gnd npn13G2 Nx=2
+XQ2 out_p base_n emit gnd npn13G2 Nx=2
 
 * tail
-* 300u/0.5u: 3 mA, 0.9 to 1.4 Vpp differential at 28 GHz over the codes
-XMT emit vbn gnd gnd sg13_lv_nmos w=300u l=0.5u ng=30
+* 240u/0.5u: 2.4 mA, the rest went to the phase-shifter tail; ng even, so the drain bar spans both outer npn
+XMT emit vbn gnd gnd sg13_lv_nmos w=240u l=0.5u ng=24
 
 * fixed tank capacitance with 70 fF mixer load and 200 pH coil
 * 8u x 6u: about 75 fF per side, with the 70 fF load sets the fixed second resonance in the band
@@ -20,7 +37,4 @@ XC2 out_n gnd cap_cmim w=8u l=6u
 XR1 vcc out_p gnd rppd w=1u l=0.5u
 XR2 vcc out_n gnd rppd w=1u l=0.5u
 
-* estimated wire loads
-cwire_out_p out_p gnd 5f
-cwire_out_n out_n gnd 5f
 .ends output_buffer

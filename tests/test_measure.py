@@ -351,6 +351,34 @@ def test_cli_range(tmp_path):
     assert [figures[f"arc_q{q}_deg"] for q in range(4)] == pytest.approx(arcs, abs=0.05)
 
 
+def write_core(folder, low_lag, high_lag, low_amplitude=0.5, high_amplitude=0.4):
+    for end, lag, amplitude, seed in (("low", low_lag, low_amplitude, 3), ("high", high_lag, high_amplitude, 4)):
+        t = 0.4e-9 + uneven_time(0.6e-9, seed=seed)
+        write_wave(folder / f"core_{end}.txt", {"time": t, "ref": tone(t, 0.5, 0), "out": tone(t, amplitude, lag)})
+
+
+@pytest.mark.parametrize("low_lag, high_lag, arc", [(150.0, 245.0, 95.0), (300.0, 35.0, 95.0), (245.0, 150.0, -95.0)])
+def test_cli_core(tmp_path, low_lag, high_lag, arc):
+    write_core(tmp_path, low_lag, high_lag)
+    code, figures, stderr = run_cli(tmp_path, "core")
+    assert code == 0, stderr
+    assert figures["range_deg"] == pytest.approx(arc, abs=0.05)
+    assert figures["swing_low_mvpp"] == pytest.approx(1000, rel=0.01)
+    assert figures["swing_high_mvpp"] == pytest.approx(800, rel=0.01)
+
+
+def test_cli_core_missing_end(tmp_path):
+    write_core(tmp_path, 150.0, 245.0)
+    (tmp_path / "core_high.txt").unlink()
+    assert_fails(tmp_path, ["core"], "core_high.txt", "file not found")
+
+
+def test_cli_core_garbled_end(tmp_path):
+    write_core(tmp_path, 150.0, 245.0)
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "core_low.txt")
+    assert_fails(tmp_path, ["core"], "core_low.txt", "not a number")
+
+
 def test_cli_irr(tmp_path):
     gain = 10 ** (1 / 20)
     for drive in (200, 400):
@@ -368,25 +396,95 @@ def test_cli_irr(tmp_path):
     assert figures["irr_db"] == figures["irr_a400_db"]
 
 
+SETTLE_STEP = 1e-9
+
+
+def settle_lag(t, settled):
+    """Lag that moves at the step and reaches `settled` only 2 ns after it, for one window."""
+    return np.select([t < SETTLE_STEP, t < 2e-9, t < 3e-9 + 10 * PERIOD], [10.0, 60.0, settled], 120.0)
+
+
+def write_settle(folder, up=(103.0, 100.0), down=(48.5, 50.0), quadrant=(197.5, 200.0),
+                 quadrants=(0, 2), skip=()):
+    for name, (settled, final) in (("up", up), ("down", down), ("quadrant", quadrant)):
+        t = uneven_time(5e-9, seed=len(name))
+        columns = {"time": t, "ref": tone(t, 0.4, 0), "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(settle_lag(t, settled)))}
+        if name == "quadrant":
+            boundaries = [SETTLE_STEP + 0.3e-9 * index for index in range(len(quadrants) - 1)]
+            columns["quad0"] = pulse_pin(t, [HIGH * (q & 1) for q in quadrants], boundaries)
+            columns["quad1"] = pulse_pin(t, [HIGH * (q >> 1) for q in quadrants], boundaries)
+        else:
+            columns["code4"] = pulse_pin(t, [0.0, HIGH] if name == "up" else [HIGH, 0.0], [SETTLE_STEP])
+        if f"settle_{name}.txt" not in skip:
+            write_wave(folder / f"settle_{name}.txt", columns)
+        if name == "quadrant":
+            # the static run drifts, so only the step's own window gives `final`
+            t = uneven_time(5e-9, seed=9)
+            drift = np.where((t > 3e-9) & (t < 3e-9 + 10 * PERIOD), final, final - 30.0)
+            columns = {"time": t, "ref": tone(t, 0.4, 0), "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(drift))}
+        else:
+            t = uneven_time(0.5e-9, seed=9)
+            columns = {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, 0.2, final)}
+        if f"settle_{name}_final.txt" not in skip:
+            write_wave(folder / f"settle_{name}_final.txt", columns)
+
+
 def test_cli_settle(tmp_path):
-    step = 1e-9
-    for direction, settled, final in (("up", 103.0, 100.0), ("down", 48.5, 50.0)):
-        t = uneven_time(5e-9, seed=len(direction))
-        lag = np.select([t < step, t < 2e-9, t < 3e-9 + 10 * PERIOD], [10.0, 60.0, settled], 120.0)
-        code4 = pulse_pin(t, [0.0, HIGH] if direction == "up" else [HIGH, 0.0], [step])
-        write_wave(tmp_path / f"settle_{direction}.txt", {
-            "time": t,
-            "ref": tone(t, 0.4, 0),
-            "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(lag)),
-            "code4": code4,
-        })
-        t = uneven_time(0.5e-9, seed=9)
-        write_wave(tmp_path / f"settle_{direction}_final.txt", {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, 0.2, final)})
+    write_settle(tmp_path)
     code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "2")
     assert code == 0, stderr
     assert figures["settle_up_deg"] == pytest.approx(3, abs=0.05)
     assert figures["settle_down_deg"] == pytest.approx(-1.5, abs=0.05)
     assert figures["settle_error_deg"] == pytest.approx(3, abs=0.05)
+    assert figures["settle_quadrant_signed_deg"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["settle_quadrant_deg"] == pytest.approx(2.5, abs=0.05)
+    assert "quadrant 0 to 2" in stderr
+
+
+@pytest.mark.parametrize("up, down, worst", [((99.0, 100.0), (54.0, 50.0), 4.0), ((104.0, 100.0), (49.0, 50.0), 4.0)])
+def test_cli_settle_worst_code_step_in_both_orders(tmp_path, up, down, worst):
+    write_settle(tmp_path, up=up, down=down, quadrant=(206.0, 200.0))
+    code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "2")
+    assert code == 0, stderr
+    assert figures["settle_error_deg"] == pytest.approx(worst, abs=0.05)
+    assert figures["settle_quadrant_deg"] == pytest.approx(6, abs=0.05)
+
+
+def test_cli_settle_window_starts_after_the_step(tmp_path):
+    write_settle(tmp_path)
+    code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "0.5")
+    assert code == 0, stderr
+    assert figures["settle_quadrant_signed_deg"] == pytest.approx(60 - 170, abs=0.05)
+
+
+def test_cli_settle_quadrant_final_too_short(tmp_path):
+    write_settle(tmp_path)
+    t = uneven_time(0.85e-9, seed=9)
+    write_wave(tmp_path / "settle_quadrant_final.txt", {"time": t, "ref": tone(t, 0.4, 0), "out": tone(t, 0.2, 200.0)})
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_quadrant_final.txt", "does not fit")
+
+
+@pytest.mark.parametrize("skip, message", [
+    ("settle_quadrant.txt", "file not found"),
+    ("settle_quadrant_final.txt", "file not found"),
+])
+def test_cli_settle_missing_quadrant_file(tmp_path, skip, message):
+    write_settle(tmp_path, skip=(skip,))
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], skip, message)
+
+
+@pytest.mark.parametrize("quadrants, states", [((0,), "1 states (0)"), ((0, 1, 2), "3 states (0, 1, 2)")])
+def test_cli_settle_needs_one_quadrant_step(tmp_path, quadrants, states):
+    write_settle(tmp_path, quadrants=quadrants)
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_quadrant.txt", states, "exactly one quadrant step")
+
+
+def test_cli_settle_quadrant_pins_missing(tmp_path):
+    write_settle(tmp_path)
+    wave = measure.read_wave(tmp_path / "settle_quadrant.txt")
+    del wave["quad1"]
+    write_wave(tmp_path / "settle_quadrant.txt", wave)
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_quadrant.txt", "no column 'quad1'")
 
 
 def test_cli_power(tmp_path):
@@ -435,30 +533,70 @@ def test_cli_power_sinking_rail(tmp_path):
     assert "vrefh: sinks" in stderr
 
 
-def test_cli_stress(tmp_path):
+def test_bc_forward_sign():
+    base, collector = np.array([1.0, 1.3, 1.1]), np.array([1.2, 0.9, 1.0])
+    assert measure.largest_bc_forward(base, collector) == pytest.approx(0.4)
+    assert measure.largest_bc_forward(collector, base) == pytest.approx(0.2)
+
+
+def write_stress(folder, lo_bc=0.3, step_bc=0.1):
     t = np.linspace(0, 1e-9, 50)
     ramp = t / t[-1]
-    write_wave(tmp_path / "stress_lo.txt", {
+    write_wave(folder / "stress_lo.txt", {
         "time": t,
         "lv_m1_d": 1.0 + 0.1 * ramp, "lv_m1_g": 0.2 + 0 * t, "lv_m1_s": 0.0 * t,
         "hv_dac_out_d": 3.0 + 0 * t, "hv_dac_out_g": 1.0 + 0 * t, "hv_dac_out_s": 0.0 * t,
-        "npn_q1_c": 1.4 - 0.5 * ramp, "npn_q1_e": 0.2 + 0 * t,
+        "npn_q1_c": 1.4 - 0.5 * ramp, "npn_q1_b": 0.9 + lo_bc * ramp, "npn_q1_e": 0.2 + 0 * t,
     })
-    write_wave(tmp_path / "stress_ramp_vdd.txt", {
+    write_wave(folder / "stress_step_c0_c31.txt", {
+        "time": t,
+        "lv_m1_d": 1.1 + 0 * t, "lv_m1_g": 0.2 + 0 * t, "lv_m1_s": 0.0 * t,
+        "npn_q2_c": 1.5 + 0 * t, "npn_q2_b": 1.5 + step_bc * ramp, "npn_q2_e": 0.5 + 1.1 * ramp,
+    })
+    write_wave(folder / "stress_ramp_vdd.txt", {
         "time": t,
         "lv_m1_d": 1.25 * ramp, "lv_m1_g": -0.05 * ramp, "lv_m1_s": 0.0 * t,
-        "npn_q1_c": 0.0 * t, "npn_q1_e": 0.2 + 0 * t,
     })
+
+
+def test_cli_stress(tmp_path):
+    write_stress(tmp_path)
     code, figures, stderr = run_cli(tmp_path, "stress")
     assert code == 0, stderr
     assert figures["lv_max_v"] == pytest.approx(1.30)
     assert figures["hv_max_v"] == pytest.approx(3.0)
-    assert figures["npn_min_vce_v"] == pytest.approx(0.7)
+    assert figures["npn_min_vce_v"] == pytest.approx(-0.1)
     assert figures["npn_max_vce_v"] == pytest.approx(1.2)
+    assert figures["npn_bc_max_v"] == pytest.approx(0.3)
     assert "m1 in stress_ramp_vdd.txt" in stderr
+    assert "q1 in stress_lo.txt" in stderr
+    assert "q2 in stress_step_c0_c31.txt" in stderr
 
-    write_wave(tmp_path / "stress_lo.txt", {"time": t, "lv_m1_d": 0 * t, "lv_m1_s": 0 * t})
-    assert_fails(tmp_path, ["stress"], "stress_lo.txt", "no column 'lv_m1_g'")
+
+@pytest.mark.parametrize("lo_bc, step_bc, device", [(0.3, 0.1, "q1"), (0.1, 0.3, "q2")])
+def test_cli_stress_bc_picks_worst(tmp_path, lo_bc, step_bc, device):
+    write_stress(tmp_path, lo_bc, step_bc)
+    code, figures, stderr = run_cli(tmp_path, "stress")
+    assert code == 0, stderr
+    assert figures["npn_bc_max_v"] == pytest.approx(0.3)
+    assert f"base-collector forward voltage: {device} in" in stderr
+
+
+def test_cli_stress_bad_inputs(tmp_path):
+    write_stress(tmp_path)
+    t = np.linspace(0, 1e-9, 50)
+    write_wave(tmp_path / "stress_lo.txt", {"time": t, "npn_q1_c": 0 * t, "npn_q1_e": 0 * t,
+                                             "lv_m1_d": 0 * t, "lv_m1_g": 0 * t, "lv_m1_s": 0 * t})
+    assert_fails(tmp_path, ["stress"], "stress_lo.txt", "no column 'npn_q1_b'")
+
+    for name in ("stress_lo.txt", "stress_step_c0_c31.txt"):
+        os.remove(tmp_path / name)
+    write_wave(tmp_path / "stress_ramp_vdd.txt", {"time": t, "lv_m1_d": 0 * t, "lv_m1_g": 0 * t, "lv_m1_s": 0 * t,
+                                                  "npn_q1_c": 0 * t, "npn_q1_b": 0 * t, "npn_q1_e": 0 * t})
+    assert_fails(tmp_path, ["stress"], "no file with the LO on")
+
+    os.remove(tmp_path / "stress_ramp_vdd.txt")
+    assert_fails(tmp_path, ["stress"], "no stress_*.txt files")
 
 
 # Tank resonance fit
