@@ -4,6 +4,9 @@
 
 * LO, code and quadrant
 .param flo_ghz=28 flo={flo_ghz*1e9} drive=0.4 code=0 quad=0
+
+* pin levels, moved only by the crossings runs
+.param vhigh=1.2 ibias_ua=100
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 .param qbit0={quad-2*floor(quad/2)} qbit1={floor(quad/2)-2*floor(quad/4)}
@@ -28,7 +31,7 @@ Rlo_p lo_src_p lo_p 50
 Rlo_n lo_src_n lo_n 50
 
 * bias current and string ends
-Ibias 0 ibias 100u
+Ibias 0 ibias {ibias_ua*1u}
 Rbias ibias 0 1meg
 Vrefl refl_src 0 pwl(0 {(vdd+0.25)*from_refl} {up_refl} {(vdd+0.25)*from_refl} {up_refl+ramp} {vdd+0.25})
 Rrefl refl_src vrefl 100
@@ -36,15 +39,15 @@ Vrefh refh_src 0 pwl(0 {(vdd+1.0)*from_refh} {up_refh} {(vdd+1.0)*from_refh} {up
 Rrefh refh_src vrefh 100
 
 * code pins, 1.2 V CMOS with 50 ps edges through 200 ohm
-Vcode0 code0_src 0 pwl(0 {1.2*bit0} {step_at} {1.2*bit0} {step_at+50p} {1.2*fbit0})
+Vcode0 code0_src 0 pwl(0 {vhigh*bit0} {step_at} {vhigh*bit0} {step_at+50p} {vhigh*fbit0})
 Rcode0 code0_src code0 200
-Vcode1 code1_src 0 pwl(0 {1.2*bit1} {step_at} {1.2*bit1} {step_at+50p} {1.2*fbit1})
+Vcode1 code1_src 0 pwl(0 {vhigh*bit1} {step_at} {vhigh*bit1} {step_at+50p} {vhigh*fbit1})
 Rcode1 code1_src code1 200
-Vcode2 code2_src 0 pwl(0 {1.2*bit2} {step_at} {1.2*bit2} {step_at+50p} {1.2*fbit2})
+Vcode2 code2_src 0 pwl(0 {vhigh*bit2} {step_at} {vhigh*bit2} {step_at+50p} {vhigh*fbit2})
 Rcode2 code2_src code2 200
-Vcode3 code3_src 0 pwl(0 {1.2*bit3} {step_at} {1.2*bit3} {step_at+50p} {1.2*fbit3})
+Vcode3 code3_src 0 pwl(0 {vhigh*bit3} {step_at} {vhigh*bit3} {step_at+50p} {vhigh*fbit3})
 Rcode3 code3_src code3 200
-Vcode4 code4_src 0 pwl(0 {1.2*bit4} {step_at} {1.2*bit4} {step_at+50p} {1.2*fbit4})
+Vcode4 code4_src 0 pwl(0 {vhigh*bit4} {step_at} {vhigh*bit4} {step_at+50p} {vhigh*fbit4})
 Rcode4 code4_src code4 200
 
 * chain and mixer load

@@ -34,3 +34,64 @@ The first four attempts were hand runs of scratch copies of the tank deck (phase
      - Adopted at 3.5 mA. A higher cascode gm moves the source pole away from the LO.
 
 Attempt 4 also gave 98.6 degrees at 26.5 GHz and 94.4 degrees at 29.5 GHz at tt. The cause of the shortfall is written up in doc/failures.rst.
+
+Room for the layout and the AC-coupled bases
+--------------------------------------------
+
+Before the core was drawn, the range had to hold with 16 fF on each tank node and 8 fF on each cascode source (the schematic's 6 fF and 3 fF wire estimates plus 10 fF and 5 fF for the drawing). The phase-shifter and output-buffer bases had also just become AC-coupled, which cost range of its own. These runs are scratch copies of the range deck on the whole chain (schematic), reduced to quadrant 0 at codes 0 and 31, at ss_cold, the worst corner, with the loads added by the deck. The first row is the whole range bench with the same loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ss_cold 26.5 / 29.5 GHz (degrees)
+     - Result
+   * - 5
+     - AC-coupled bases as first drawn: 250 fF and 1 kohm at the phase shifter, 150 fF and 1 kohm at the output buffer, 3.5 mA tail
+     - 89.8 / 79.5 (tt 93.0 / 92.1 / 84.2 at 26.5 / 28 / 29.5)
+     - Short. The pair only sees about 300 mVpp from the selector, so every loss in the coupling shows, and 1 kohm behind 150 fF loads the tank.
+   * - 6
+     - 400 fF and 2 kohm at the phase shifter, 3 kohm at the output buffer
+     - 93.4 / 84.3
+     - Kept. 1 kohm at the buffer alone costs 3 to 4 degrees.
+   * - 7
+     - Narrower cascode: 100 um, and 90 um, with the tail at 3.5 and 4 mA
+     - 81.3 / 86.4 (100 um), 81.3 / 90.4 (100 um, 4 mA), 66.8 / 87.2 (90 um, 4 mA)
+     - The arc moves up in frequency and shrinks. Rejected.
+   * - 8
+     - Phase-shifter tail 4.0, 4.5 and 5.0 mA, taken from the output buffer (2.5, 2.0 and 1.5 mA)
+     - 95.4 / 89.4, 96.6 / 93.5, 96.8 / 96.1
+     - 4.5 mA puts the cascode gate-source at 1.340 V at ff_hot on code 31's own resonance (23 GHz, 600 mVpp), against 1.271 V at 3.5 mA, so 4.0 mA is the most the stress row allows.
+   * - 9
+     - Smaller L1 (185 pH at 4.2 mA, 180 pH at 4.5 mA)
+     - 89.3 / 92.1, 86.7 / 93.6
+     - The low band loses more than the high band gains. Rejected.
+   * - 10
+     - Nx = 1 phase-shifter pair at 4 mA (less collector capacitance on the source node)
+     - 95.1 / 86.3
+     - Rejected.
+
+We adopted attempt 8 at 4.0 mA with the output buffer at 2.4 mA (an even finger count keeps the drawn tail symmetric). On the extracted core, which came to about 20 fF per tank node and 17 fF per cascode source (13 fF of it between drain and source inside the cascode), the range bench gives the figures below (`signoff sim signoff/biops.toml range --corner tt,ss_cold,ff_hot --at flo_ghz=26.5,28,29.5`, extracted core, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 26.5 GHz
+     - 28 GHz
+     - 29.5 GHz
+   * - tt
+     - 98.4
+     - 101.8
+     - 95.6
+   * - ss_cold
+     - 96.1
+     - 98.0
+     - 92.3
+   * - ff_hot
+     - 99.3
+     - 103.2
+     - 96.2
+
+The extracted core does better than the schematic with the lumped loads (92.3 against 89.4 at ss_cold and 29.5 GHz), so loads to ground were a pessimistic stand-in for the drawing. Much of the extracted capacitance sits between the cascode's drain and source rather than to ground, and we have not run the case that separates the two.

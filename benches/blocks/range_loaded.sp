@@ -1,0 +1,28 @@
+BIOPS range with layout loads: four quadrants at codes 0 and 31, schematic core
+.include ../chain.spice
+.include ../quad_pins.spice
+
+* loads the drawing was allowed before it existed: 16 fF per tank node, 8 fF per cascode source
+Cl_tank_p xdut.tank_p 0 16f
+Cl_tank_n xdut.tank_n 0 16f
+Cl_col_p xdut.xcore.xshift.col_p 0 8f
+Cl_col_n xdut.xcore.xshift.col_n 0 8f
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save lo_src_p lo_src_n out_p out_n
+foreach q 0 1 2 3
+  foreach c 0 31
+    alterparam quad=$q
+    alterparam code=$c
+    reset
+    tran 1p 0.85n 0 1p
+    let ref = v(lo_src_p)-v(lo_src_n)
+    let out = v(out_p)-v(out_n)
+    wrdata range_q{$q}_c{$c}.txt ref out
+  end
+end
+.endc
+.end
