@@ -1,13 +1,15 @@
 # BIOPS: chain at typical, tests and sign-off
 
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test unit signoff layout layout-png tank stress-deck clean
+.PHONY: all test unit signoff layout layout-png tank stress-deck range-loaded mismatch crossings clean
 
 all:
 	signoff sim signoff/biops.toml rotate --corner tt
@@ -42,6 +44,30 @@ layout-png: layout
 
 stress-deck:
 	$(PYTHON) tools/stress_deck.py
+
+# range on the schematic core with the loads the drawing was allowed
+range-loaded:
+	signoff sim benches/blocks/loaded.toml range_loaded --schematic --corner tt,ss_cold,ff_hot \
+	  --at flo_ghz=26.5,28,29.5 --out build/range_loaded | tee build/range_loaded.log
+
+# 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, outside CI
+mismatch:
+	@mkdir -p build
+	signoff sim signoff/biops.toml irr --corner tt --samples 100 --at flo_ghz=28 --out build/mismatch \
+	  | tee build/mismatch.log
+	$(PYTHON) tools/mismatch_report.py build/mismatch doc/mismatch.rst
+
+# the specification's ranges pulled apart, once outside CI
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,tt_rc_wcs,tt_rc_bcs
+crossings:
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml rotate range irr --corner $(CROSSING_CORNERS) \
+	  --at flo_ghz=26.5,29.5 --out build/crossings/corners | tee build/crossings/corners.log
+	signoff sim crossings/crossings.toml rotate range irr --corner tt --at ibias_ua=80,120 \
+	  --at flo_ghz=26.5,29.5 --out build/crossings/ibias | tee build/crossings/ibias.log
+	signoff sim crossings/crossings.toml settle --corner ss_cold --at vhigh=1.08 --at vddh=3.135,3.465 \
+	  --out build/crossings/pins | tee build/crossings/pins.log
+	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build
