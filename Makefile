@@ -59,15 +59,18 @@ mismatch:
 
 # the specification's ranges pulled apart, once outside CI
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,tt_rc_wcs,tt_rc_bcs
+CROSSING = signoff sim crossings/crossings.toml
 crossings:
 	@mkdir -p build/crossings
-	signoff sim crossings/crossings.toml rotate range irr --corner $(CROSSING_CORNERS) \
-	  --at flo_ghz=26.5,29.5 --out build/crossings/corners | tee build/crossings/corners.log
-	signoff sim crossings/crossings.toml rotate range irr --corner tt --at ibias_ua=80,120 \
-	  --at flo_ghz=26.5,29.5 --out build/crossings/ibias | tee build/crossings/ibias.log
-	signoff sim crossings/crossings.toml settle --corner ss_cold --at vhigh=1.08 --at vddh=3.135,3.465 \
-	  --out build/crossings/pins | tee build/crossings/pins.log
-	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings.rst
+	$(CROSSING) range --corner $(CROSSING_CORNERS) --at flo_ghz=26.5,29.5 --out build/crossings/range \
+	  | tee build/crossings/range.log
+	$(CROSSING) irr --corner $(CROSSING_CORNERS) --at flo_ghz=29.5 --samples 0 --out build/crossings/irr | tee build/crossings/irr.log
+	$(CROSSING) rotate --corner $(CROSSING_CORNERS) --out build/crossings/rotate | tee build/crossings/rotate.log
+	$(CROSSING) range rotate --corner tt --at ibias_ua=80,120 --at flo_ghz=29.5 --out build/crossings/ibias \
+	  | tee build/crossings/ibias.log
+	$(CROSSING) settle --corner ss_cold --at vhigh=1.08 --at vddh=3.135,3.465 --out build/crossings/pins \
+	  | tee build/crossings/pins.log
+	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings_table.rst
 
 clean:
 	rm -rf build

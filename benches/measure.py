@@ -482,12 +482,21 @@ def code_step(wave, source):
 
 def quadrant_step(wave, source):
     require_columns(wave, ("quad0", "quad1"), source)
-    intervals = quadrant_intervals(wave["time"], wave["quad0"], wave["quad1"])
-    if len(intervals) != 2:
+    t = wave["time"]
+    try:
+        period = 1 / estimate_frequency(t, wave["ref"], t[0], t[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{source}: {error}") from None
+
+    # When both pins change, a state shorter than one LO cycle is their skew, not a quadrant.
+    intervals = quadrant_intervals(t, wave["quad0"], wave["quad1"])
+    states = [interval for interval in intervals if interval[2] - interval[1] >= period]
+    if len(states) != 2:
         raise MeasureError(
-            f"{source}: the quadrant pins pass through {len(intervals)} states "
-            f"({', '.join(str(q) for q, _, _ in intervals)}), exactly one quadrant step is expected")
-    (before, _, step), (after, _, _) = intervals
+            f"{source}: the quadrant pins pass through {len(states)} states "
+            f"({', '.join(str(q) for q, _, _ in states)}), exactly one quadrant step is expected")
+    (before, _, end), (after, begin, _) = states
+    step = (end + begin) / 2
     note(f"{source}: quadrant {before} to {after} at {step * 1e9:.4f} ns")
     return step
 

@@ -2,8 +2,8 @@
 .subckt phase_dac vcc vddh gnd vrefl vrefh code0 code1 code2 code3 code4 vtune
 
 * hv devices that can see the whole vddh rail (3.465 V at ff_hot), 0.165 V over the
-* 3.3 V rating: the shifter and driver devices XL*, XD*, and XVP, XVN, XPD, whose gates
-* swing to vlhi. Every other hv device stays within 2.6 V.
+* 3.3 V rating: the shifter and driver devices XL*, XD*, and the interlock devices whose
+* gates swing to vlhi. Every other hv device stays within 2.6 V.
 
 * tap string, 4.9 kohm and 0.15 mA over the 0.75 V span
 * Segments are spaced so that phase is near-linear in code: the phase moves fastest
@@ -57,64 +57,111 @@ XCH vlhi gnd cap_cmim w=26u l=26u
 * 4u/2u receiver: its PMOS sits under threshold with a 1.08 V high at 1.575 V vcc
 XI0P codeb0 code0 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI0N codeb0 code0 gnd gnd sg13_hv_nmos w=2u l=0.6u
-* 12u pull-downs against 1u cross-coupled loads: flips at ss_cold with a 1.08 V high
-XL0NA lsb0 code0 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL0NB ls0 codeb0 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL0PA lsb0 ls0 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XL0PB ls0 lsb0 vddh vddh sg13_hv_pmos w=1u l=0.5u
-* 24u/8u drivers: a level-1 line carries 16 tree gates, about 0.7 pF
-XD0PA bit0 lsb0 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD0NA bit0 lsb0 gnd gnd sg13_hv_nmos w=8u l=0.6u
-XD0PB bitb0 ls0 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD0NB bitb0 ls0 gnd gnd sg13_hv_nmos w=8u l=0.6u
+* 5u x 5u: the pin edge kicks the receiver output below gnd, -0.25 V without it under a
+* shifter node at vddh (ff_hot)
+XKC0 codeb0 gnd cap_cmim w=5u l=5u
+* 6u pull-downs against 1u/1u cross-coupled loads: the ratio of the first 12u/1u, which
+* flips at ss_cold with a 1.08 V high, with half the gate-drain coupling of the pin edge.
+* 4u/0.6u keepers hold the low node. With 12u and no keepers the pin edge took a
+* floating low node to -0.17 V under its partner at vddh (ff_hot).
+XL0NA lsb0 code0 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL0NB ls0 codeb0 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL0PA lsb0 ls0 vddh vddh sg13_hv_pmos w=1u l=1u
+XL0PB ls0 lsb0 vddh vddh sg13_hv_pmos w=1u l=1u
+XL0KA lsb0 ls0 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XL0KB ls0 lsb0 gnd gnd sg13_hv_nmos w=4u l=0.6u
+* Each line follows the shifter node of its own polarity through two inversions, so it
+* falls on the shifter's fast edge and rises on its slow one: every switch closes before
+* its partner opens. Driven straight from the opposite node, the lines rose about 1 ns
+* before their complements fell, and the floating tree was pumped to 3.7 V.
+* 1u pre-drivers, the NMOS 3u long, keep both edges slow. A fast closing line pulls
+* its partner below gnd through the tree, -0.26 V at ff_hot with a 6u pre-driver, and
+* that sits under a driver PMOS source at vddh.
+* 24u/12u drivers: a level-1 line carries 16 tree gates, about 0.7 pF, and 12u holds the partner
+XE0PA ya0 ls0 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE0NA ya0 ls0 gnd gnd sg13_hv_nmos w=1u l=3u
+XD0PA bit0 ya0 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD0NA bit0 ya0 gnd gnd sg13_hv_nmos w=12u l=0.6u
+XE0PB yb0 lsb0 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE0NB yb0 lsb0 gnd gnd sg13_hv_nmos w=1u l=3u
+XD0PB bitb0 yb0 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD0NB bitb0 yb0 gnd gnd sg13_hv_nmos w=12u l=0.6u
 
 * bit 1: receiver at vcc, shifter to vddh, drivers
 XI1P codeb1 code1 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI1N codeb1 code1 gnd gnd sg13_hv_nmos w=2u l=0.6u
-XL1NA lsb1 code1 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL1NB ls1 codeb1 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL1PA lsb1 ls1 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XL1PB ls1 lsb1 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XD1PA bit1 lsb1 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD1NA bit1 lsb1 gnd gnd sg13_hv_nmos w=8u l=0.6u
-XD1PB bitb1 ls1 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD1NB bitb1 ls1 gnd gnd sg13_hv_nmos w=8u l=0.6u
+XKC1 codeb1 gnd cap_cmim w=5u l=5u
+XL1NA lsb1 code1 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL1NB ls1 codeb1 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL1PA lsb1 ls1 vddh vddh sg13_hv_pmos w=1u l=1u
+XL1PB ls1 lsb1 vddh vddh sg13_hv_pmos w=1u l=1u
+XL1KA lsb1 ls1 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XL1KB ls1 lsb1 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XE1PA ya1 ls1 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE1NA ya1 ls1 gnd gnd sg13_hv_nmos w=1u l=3u
+XD1PA bit1 ya1 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD1NA bit1 ya1 gnd gnd sg13_hv_nmos w=12u l=0.6u
+XE1PB yb1 lsb1 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE1NB yb1 lsb1 gnd gnd sg13_hv_nmos w=1u l=3u
+XD1PB bitb1 yb1 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD1NB bitb1 yb1 gnd gnd sg13_hv_nmos w=12u l=0.6u
 
 * bit 2: receiver at vcc, shifter to vddh, drivers
 XI2P codeb2 code2 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI2N codeb2 code2 gnd gnd sg13_hv_nmos w=2u l=0.6u
-XL2NA lsb2 code2 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL2NB ls2 codeb2 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL2PA lsb2 ls2 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XL2PB ls2 lsb2 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XD2PA bit2 lsb2 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD2NA bit2 lsb2 gnd gnd sg13_hv_nmos w=8u l=0.6u
-XD2PB bitb2 ls2 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD2NB bitb2 ls2 gnd gnd sg13_hv_nmos w=8u l=0.6u
+XKC2 codeb2 gnd cap_cmim w=5u l=5u
+XL2NA lsb2 code2 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL2NB ls2 codeb2 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL2PA lsb2 ls2 vddh vddh sg13_hv_pmos w=1u l=1u
+XL2PB ls2 lsb2 vddh vddh sg13_hv_pmos w=1u l=1u
+XL2KA lsb2 ls2 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XL2KB ls2 lsb2 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XE2PA ya2 ls2 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE2NA ya2 ls2 gnd gnd sg13_hv_nmos w=1u l=3u
+XD2PA bit2 ya2 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD2NA bit2 ya2 gnd gnd sg13_hv_nmos w=12u l=0.6u
+XE2PB yb2 lsb2 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE2NB yb2 lsb2 gnd gnd sg13_hv_nmos w=1u l=3u
+XD2PB bitb2 yb2 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD2NB bitb2 yb2 gnd gnd sg13_hv_nmos w=12u l=0.6u
 
 * bit 3: receiver at vcc, shifter to vddh, drivers
 XI3P codeb3 code3 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI3N codeb3 code3 gnd gnd sg13_hv_nmos w=2u l=0.6u
-XL3NA lsb3 code3 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL3NB ls3 codeb3 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL3PA lsb3 ls3 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XL3PB ls3 lsb3 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XD3PA bit3 lsb3 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD3NA bit3 lsb3 gnd gnd sg13_hv_nmos w=8u l=0.6u
-XD3PB bitb3 ls3 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD3NB bitb3 ls3 gnd gnd sg13_hv_nmos w=8u l=0.6u
+XKC3 codeb3 gnd cap_cmim w=5u l=5u
+XL3NA lsb3 code3 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL3NB ls3 codeb3 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL3PA lsb3 ls3 vddh vddh sg13_hv_pmos w=1u l=1u
+XL3PB ls3 lsb3 vddh vddh sg13_hv_pmos w=1u l=1u
+XL3KA lsb3 ls3 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XL3KB ls3 lsb3 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XE3PA ya3 ls3 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE3NA ya3 ls3 gnd gnd sg13_hv_nmos w=1u l=3u
+XD3PA bit3 ya3 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD3NA bit3 ya3 gnd gnd sg13_hv_nmos w=12u l=0.6u
+XE3PB yb3 lsb3 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE3NB yb3 lsb3 gnd gnd sg13_hv_nmos w=1u l=3u
+XD3PB bitb3 yb3 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD3NB bitb3 yb3 gnd gnd sg13_hv_nmos w=12u l=0.6u
 
 * bit 4: receiver at vcc, shifter to vddh, drivers
 XI4P codeb4 code4 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI4N codeb4 code4 gnd gnd sg13_hv_nmos w=2u l=0.6u
-XL4NA lsb4 code4 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL4NB ls4 codeb4 gnd gnd sg13_hv_nmos w=12u l=0.6u
-XL4PA lsb4 ls4 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XL4PB ls4 lsb4 vddh vddh sg13_hv_pmos w=1u l=0.5u
-XD4PA bit4 lsb4 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD4NA bit4 lsb4 gnd gnd sg13_hv_nmos w=8u l=0.6u
-XD4PB bitb4 ls4 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
-XD4NB bitb4 ls4 gnd gnd sg13_hv_nmos w=8u l=0.6u
+XKC4 codeb4 gnd cap_cmim w=5u l=5u
+XL4NA lsb4 code4 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL4NB ls4 codeb4 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL4PA lsb4 ls4 vddh vddh sg13_hv_pmos w=1u l=1u
+XL4PB ls4 lsb4 vddh vddh sg13_hv_pmos w=1u l=1u
+XL4KA lsb4 ls4 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XL4KB ls4 lsb4 gnd gnd sg13_hv_nmos w=4u l=0.6u
+XE4PA ya4 ls4 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE4NA ya4 ls4 gnd gnd sg13_hv_nmos w=1u l=3u
+XD4PA bit4 ya4 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD4NA bit4 ya4 gnd gnd sg13_hv_nmos w=12u l=0.6u
+XE4PB yb4 lsb4 vddh vddh sg13_hv_pmos w=1u l=0.5u
+XE4NB yb4 lsb4 gnd gnd sg13_hv_nmos w=1u l=3u
+XD4PB bitb4 yb4 vddh vddh sg13_hv_pmos w=24u l=0.5u ng=3
+XD4NB bitb4 yb4 gnd gnd sg13_hv_nmos w=12u l=0.6u
 
 * PMOS tree, level 1 at the string, level 5 at the root
 * A tap that is selected has its gates at gnd. Over 1.68 to 2.58 V a PMOS with its
@@ -185,20 +232,36 @@ XT5L00 root bit4 t4_00 vwell sg13_hv_pmos w=16u l=0.5u ng=2
 XT5H00 root bitb4 t4_01 vwell sg13_hv_pmos w=16u l=0.5u ng=2
 
 * supply interlock
-* vcc sense: vok is pulled low while vcc is up, and rises to vlhi when vcc is absent
-* 2u/0.6u against a 0.5u/20u load: under 2 uA from vlhi
-XVN vok vcc gnd gnd sg13_hv_nmos w=2u l=0.6u
-XVP vok gnd vlhi vlhi sg13_hv_pmos w=0.5u l=20u
-* root switch, open while vcc is absent so that vtune cannot rise above the cascode drains
+* vok is pulled low only while vcc and both string ends are up, and rises to vlhi otherwise.
+* Each stack gate conducts from about 0.8 V, so a string end counts as present from there.
+* 1u/8u load: weak against the stack, so vok idles near gnd on little current
+XVN vok vcc vs1 gnd sg13_hv_nmos w=2u l=0.6u
+XVL vs1 vrefl vs2 gnd sg13_hv_nmos w=2u l=0.6u
+XVH vs2 vrefh gnd gnd sg13_hv_nmos w=2u l=0.6u
+XVP vok gnd vlhi vlhi sg13_hv_pmos w=1u l=8u
+* 8u x 8u: about 95 fF from vlhi, so vok rises with a 5 ns ramp of vlhi while the stack is off.
+* The load alone left vok 0.8 V behind, and the tree pulled vtune to 1.7 V with vcc absent.
+XCV vok vlhi cap_cmim w=8u l=8u
+
+* stop, vok buffered twice for the root switch and the pull to vcc
+* 1u/4u first stage: stop rises as soon as vok passes an NMOS threshold
+XRP ready vok vlhi vlhi sg13_hv_pmos w=1u l=0.5u
+XRN ready vok gnd gnd sg13_hv_nmos w=4u l=0.6u
+* 8u/4u second stage: drives the 32u root switch gate within a ramp
+XSP stop ready vlhi vlhi sg13_hv_pmos w=8u l=0.5u
+XSN stop ready gnd gnd sg13_hv_nmos w=4u l=0.6u
+
+* root switch, open while stop is high so that vtune cannot follow the tree
 * 32u: 0.3 kohm in series with the tree
-XRT vtune vok root vwell sg13_hv_pmos w=32u l=0.5u ng=4
-* pull of vtune to vcc while vcc is absent
-* 4u/0.6u: beats a leaking root switch by far, opens fully with vok at gnd
-XPD vtune vok vcc gnd sg13_hv_nmos w=4u l=0.6u
-* clamp of vtune to vcc - Vt while the references are missing and vcc is up
-* 20u/0.6u: holds vtune against the tree pulling toward a 0 V string, off in use
-* because vtune sits at vcc + 0.25 V or more
-XCL vcc vcc vtune gnd sg13_hv_nmos w=20u l=0.6u ng=2
+XRT vtune stop root vwell sg13_hv_pmos w=32u l=0.5u ng=4
+* pull of vtune to vcc while stop is high, which holds vtune at the cascode drains while vcc is absent
+* 4u/0.6u: beats a leaking root switch by far
+XPD vtune stop vcc gnd sg13_hv_nmos w=4u l=0.6u
+* pull of vtune to vcc while vrefh is missing
+* With vddh also missing there is no rail to open the root switch, so this device must win
+* against the whole tree, whose gates then sit at gnd. Left at vcc - Vt, vtune put the
+* cascode drain 1.4 V over its source. 8u/0.5u: off in use, gate at vrefh and above every tap
+XPU vtune vrefh vcc vwell sg13_hv_pmos w=8u l=0.5u
 
 * 11.5u x 11.5u: 0.2 pF bypass for LO feedthrough from the cascode gates
 XCB vtune gnd cap_cmim w=11.5u l=11.5u

@@ -41,6 +41,33 @@ Fix: a DAC of 121 hv devices. The tree is PMOS only, since an NMOS with its gate
 Offsets through the DC-coupled selector stall the phase shifter under mismatch
 -----------------------------------------------------------------------------
 
-Open. In the irr run with mismatch (10 fixed-seed samples at tt, 24.25 GHz) the worst image rejection fell to 4.8 to 15.7 dB, against 56 to 61 dB without mismatch. Sample 4 shows the cause. Its operating point matches the nominal one within a few mV everywhere but at the selector output, where sel_p and sel_n sit 160 mV apart (1.345 and 1.184 V). The limiters, the selector and the phase-shifter pair are DC-coupled, so the 10 % area spread of each npn13G2 gives a few mV of offset per stage, and the selector's load gain of about 8 multiplies it. The phase-shifter pair then sits mostly on one side, one tank node swings 16 mV against 70 mV on the other, and the output of the Q quadrants falls to half. A hand run with only the npn13G2 libraries in their mismatch form reproduces it.
+In the irr run with mismatch (10 fixed-seed samples at tt, 24.25 GHz) the worst image rejection fell to 4.8 to 15.7 dB, against 56 to 61 dB without mismatch. Sample 4 showed the first cause. Its operating point matched the nominal one within a few mV everywhere but at the selector output, where sel_p and sel_n sat 160 mV apart (1.345 and 1.184 V). The limiters, the selector and the phase-shifter pair were DC-coupled, so the 10 % area spread of each npn13G2 gave a few mV of offset per stage, and the selector's load gain of about 8 multiplied it. The phase-shifter pair then sat mostly on one side.
 
-The fix is to AC-couple the phase-shifter bases with cap_cmim and bias them from a replica at vcc - 0.25 V through rppd, as the plan asks wherever DC levels would otherwise stack. It changes every figure of the chain, so it is left for the mismatch and corner closure, and the row irr_mismatch stays pending with its figure.
+The phase-shifter bases were AC-coupled first (cap_cmim, with a replica of the selector load level through rppd), and the worst samples only rose to 13.5 and 21.2 dB. A probe run of sample 2 (schematic chain, drawn core extracted, tt, 24.25 GHz, 200 mVpp) showed the second cause. The limiters do not limit at the lowest drive: the filter delivers 34 mVpp to their bases and they give about 100 mVpp. The I limiter's output sat 72 mV off balance, which parked the selected selector pair on one side. That pair's two input capacitances then differed, so the I path lost 3.5 dB and 5 degrees against the Q path.
+
+Fix: the selector inputs are AC-coupled too (400 fF and 2 kohm to a replica at vcc - 0.2 V), so no DC offset passes from the limiters to the selector or from the selector to the phase shifter. The first four samples at 24.25 GHz went from 21.2, 13.5 and 35.4 dB to 39.8, 39.0, 39.9 and 34.6 dB.
+
+Layout loads and the phase range
+--------------------------------
+
+The drawn core adds about 20 fF to each tank node and 17 fF to each cascode source, against the 10 fF and 5 fF budgeted. Of each tank node's 19.9 fF, 13 fF couples the cascode's drain to its source through the device's own Metal1 strips. The lever was current, not wiring: the phase-shifter tail went from 3.5 to 4 mA, taken from the output buffer, which pushes the cascode's source pole up. The range on the extracted core is 92.3 degrees at the worst point (ss_cold, 29.5 GHz), the search is recorded in doc/attempts/phase_range.rst.
+
+Odd finger count cut the emitters from the tail
+-----------------------------------------------
+
+After the output-buffer tail went from 300 to 250 um with 25 fingers, LVS found one buffer npn too many and its emitter open. The drawing joins the drains of a tail in a bar from the first to the last drain strip. With an odd finger count the outer strip on one side is a drain and on the other a source, and the narrower device no longer reached the outer npn's emitter wire. Fix: an even finger count (240 um, 24 fingers), and the script now jogs on Metal3 to the drain bar where an emitter lies beyond it.
+
+First drawing of the core failed DRC
+------------------------------------
+
+The first run of the layout script failed eight rule groups of the kit's deck. npn cells at a 7.0 um pitch left 0.30 um between their pSD rings against the 0.31 um rule (pSD.b), so the pitch is now 7.1 um. With l = 0.13 um the end gate contacts overhung the poly and Metal1 gate bars (Cnt.g, Cnt.h, M1.c), so both bars now run 0.12 um past the end fingers. Via pads wider than the wire under them left notches (M1.b, TM1.b), so the vtune tap, the drain bar and the TopMetal1 strips were widened to the pad. A de-Q resistor's EXTBlock sat too close to an npn ring (EXTB.c) and was moved out.
+
+Quadrant step read against a short static run
+---------------------------------------------
+
+The first quadrant-step figure of the settle bench was 2.23 degrees at tt (schematic) and missed its 2 degree limit. The error did not come from the step. At code 16 the chain's own lag drifts by 2 to 2.3 degrees between 0.85 ns and 10.8 ns after the operating point, while vtune moves by about 4 mV, and a 10.8 ns static run at quadrant 0 drifts exactly as one at quadrant 2 does. At codes 0 and 31 the drift is 0.2 degrees or less, so the code steps never showed it. Fix: the quadrant step's static run lasts as long as the step run and is read over the same window, which gave 0.41 degrees at tt. The codes bench still reads every code at 0.85 ns, so its mid codes are about 2 degrees short of their value 10 ns later. This is left open.
+
+Gear at a 1 ps step damps the tank
+----------------------------------
+
+The range at 29.5 GHz and tt reads 95.6 degrees at a 1 ps maximum step, 98.1 at 0.5 ps and 98.6 at 0.25 ps, but 80.8 at 2 ps and 56.2 at 4 ps (scratch copies of the range deck, extracted core). The integration method damps the high-Q tank and lowers its effective Q, which shrinks the arc. Every chain figure at 1 ps is therefore about 3 degrees pessimistic on range, while image rejection moves by less than 0.02 degrees of quadrature error. We keep 1 ps, because a larger step moves the range by far more than 0.2 degrees and a smaller one doubles the run time. This is open.

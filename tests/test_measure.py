@@ -405,12 +405,12 @@ def settle_lag(t, settled):
 
 
 def write_settle(folder, up=(103.0, 100.0), down=(48.5, 50.0), quadrant=(197.5, 200.0),
-                 quadrants=(0, 2), skip=()):
+                 quadrants=(0, 2), spacing=0.3e-9, skip=()):
     for name, (settled, final) in (("up", up), ("down", down), ("quadrant", quadrant)):
         t = uneven_time(5e-9, seed=len(name))
         columns = {"time": t, "ref": tone(t, 0.4, 0), "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(settle_lag(t, settled)))}
         if name == "quadrant":
-            boundaries = [SETTLE_STEP + 0.3e-9 * index for index in range(len(quadrants) - 1)]
+            boundaries = [SETTLE_STEP + spacing * index for index in range(len(quadrants) - 1)]
             columns["quad0"] = pulse_pin(t, [HIGH * (q & 1) for q in quadrants], boundaries)
             columns["quad1"] = pulse_pin(t, [HIGH * (q >> 1) for q in quadrants], boundaries)
         else:
@@ -477,6 +477,14 @@ def test_cli_settle_missing_quadrant_file(tmp_path, skip, message):
 def test_cli_settle_needs_one_quadrant_step(tmp_path, quadrants, states):
     write_settle(tmp_path, quadrants=quadrants)
     assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_quadrant.txt", states, "exactly one quadrant step")
+
+
+def test_cli_settle_skips_pin_skew(tmp_path):
+    write_settle(tmp_path, quadrants=(1, 0, 2), spacing=10e-12)
+    code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "2")
+    assert code == 0, stderr
+    assert "quadrant 1 to 2" in stderr
+    assert figures["settle_quadrant_signed_deg"] == pytest.approx(-2.5, abs=0.05)
 
 
 def test_cli_settle_quadrant_pins_missing(tmp_path):

@@ -90,8 +90,8 @@ def test_crossings_limits_cover_rows():
 
 
 def test_crossings_table(tmp_path):
-    for run, value in (("corners", 95.0), ("ibias", 88.0), ("pins", 1.2)):
-        row = "settle" if run == "pins" else "phase_range"
+    for run, value in (("range", 95.0), ("irr", 40.0), ("rotate", 360.0), ("ibias", 88.0), ("pins", 1.2)):
+        row = {"pins": "settle", "irr": "irr", "rotate": "function"}.get(run, "phase_range")
         write_values(tmp_path / run, [f"{row},ss_cold_high flo_ghz=29.5,{value},deg,schematic"])
     out = tmp_path / "table.rst"
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_report.py"), str(tmp_path), str(out)],
@@ -103,7 +103,7 @@ def test_crossings_table(tmp_path):
 
 
 def test_crossings_missing_run_fails(tmp_path):
-    write_values(tmp_path / "corners", ["phase_range,tt,95.0,deg,schematic"])
+    write_values(tmp_path / "range", ["phase_range,tt,95.0,deg,schematic"])
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_report.py"), str(tmp_path), str(tmp_path / "t.rst")],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/biops.limits.toml", "signoff/biops.toml")
-RUNS = ("corners", "ibias", "pins")
+RUNS = ("range", "irr", "rotate", "ibias", "pins")
 
 
 class ReportError(Exception):

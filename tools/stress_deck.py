@@ -4,9 +4,11 @@
 We flatten biops from blocks/*.spice and probe the terminals of every sg13_lv,
 sg13_hv and npn13G2 device, so no device is left out by hand.
 """
+import argparse
 import itertools
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,9 +16,28 @@ TERMINALS = {"sg13_lv_nmos": ("lv", "dgs"), "sg13_lv_pmos": ("lv", "dgs"),
              "sg13_hv_nmos": ("hv", "dgs"), "sg13_hv_pmos": ("hv", "dgs"),
              "npn13G2": ("npn", "cbe")}
 PASSIVES = {"cap_cmim", "rppd", "rhigh", "rsil", "coil"}
-# each code across its own tank resonance (about 36 GHz at code 0, 22 GHz at code 31) and the band edges
-BAND_GHZ = {0: [24.25, 29.5, 33, 35, 37, 39], 31: [20, 21.5, 23, 24.25, 29.5]}
+LO_VPP = 0.6
+LO_NS = 0.85
+
+# each end code across its own tank resonance (about 35 GHz at code 0, 23 GHz at code 31) and the band edges
+SWEEPS = {0: [24.25, 29.5, 33, 35, 37, 39], 31: [20, 21.5, 23, 24.25, 29.5]}
+
+# Mid codes at the LO frequency where their own tank resonates, so the tank swing
+# and the output-buffer bases are at their largest: code 29 near 24.25 GHz, code 15
+# near 28 GHz and code 11 near 29.5 GHz (tank f0 against vtune at tt, string taps).
+RESONANT = [(29, 24.25), (15, 28), (11, 29.5)]
+
+# Full-scale code steps at code 31's own resonance, where the cascode gate to drain
+# is highest. The closing lines move about 2 ns after the pins and the opening lines
+# up to 2 ns later (tt), so 6 ns holds every edge. The static code 31 state is covered above.
+STEPS = [(0, 31), (31, 0)]
+STEP_GHZ = 23
+STEP_AT_NS = 0.2
+STEP_NS = 6
+
 RAMP_NS = 5
+SUPPLIES = ["vcc", "vddh", "refl", "refh"]
+PARTS = ("lo", "step", "ramp")
 
 
 def read_subcircuits():
@@ -39,13 +60,27 @@ def read_subcircuits():
     return subcircuits
 
 
-def flatten(subcircuits, cell, prefix, nets, found):
+def drawn_cells():
+    """Cells that signoff simulates from their extracted layout."""
+    config = tomllib.loads((ROOT / "signoff" / "biops.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+
+
+def flatten(subcircuits, cell, prefix, nets, found, drawn, inside=None):
+    """Device terminals as simulated nets.
+
+    A drawn cell is one flat extracted subcircuit whose internal nets carry the
+    schematic path joined by underscores (xshift_col_p), so below it we name nets that way.
+    """
     ports, devices = subcircuits[cell]
     local = dict(zip(ports, nets))
 
     def net(name):
         if name in local:
             return local[name]
+        if inside:
+            root, path = inside
+            return f"{root}.{'_'.join(path + [name])}"
         return f"{prefix}.{name}"
 
     for instance, nodes, model in devices:
@@ -56,7 +91,14 @@ def flatten(subcircuits, cell, prefix, nets, found):
         elif model in PASSIVES:
             continue
         elif model in subcircuits:
-            flatten(subcircuits, model, f"{prefix}.{instance}", [net(node) for node in nodes], found)
+            below = f"{prefix}.{instance}"
+            if inside:
+                deeper = (inside[0], inside[1] + [instance])
+            elif model in drawn:
+                deeper = (below, [])
+            else:
+                deeper = None
+            flatten(subcircuits, model, below, [net(node) for node in nodes], found, drawn, deeper)
         else:
             sys.exit(f"stress_deck: {instance} in {cell} uses {model}, which no file in blocks/ defines")
 
@@ -72,49 +114,93 @@ def probes(devices, kinds):
             continue
         label = re.sub(r"\W", "_", path.replace("xdut.", "", 1))
         for letter, node in terminals.items():
-            if kind == "npn" and letter == "b":
-                continue
             name = f"{kind}_{label}_{letter}"
             lines.append(f"  let {name} = {vector(node)}")
             names.append(name)
     return lines, names
 
 
-def main():
+def ghz_label(ghz):
+    return str(ghz).replace(".", "p")
+
+
+def lo_part(lets, names):
+    out = ["* LO on, each end code through its own tank resonance and the band edges, then mid codes at theirs",
+           f"alterparam drive={LO_VPP}", "alterparam step_to=-1"]
+    states = [(code, ghz) for code, band in SWEEPS.items() for ghz in band] + RESONANT
+    for code, ghz in states:
+        out += [f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
+                "reset", f"tran 1p {LO_NS}n 0 1p", *lets,
+                f"wrdata stress_lo_c{code}_f{ghz_label(ghz)}.txt " + " ".join(names), ""]
+    return out, len(states) * LO_NS
+
+
+def step_part(lets, names):
+    out = ["* full-scale code steps with the LO on at code 31's resonance",
+           f"alterparam drive={LO_VPP}", f"alterparam flo_ghz={STEP_GHZ}", f"alterparam step_at={STEP_AT_NS}n"]
+    for start, final in STEPS:
+        out += [f"alterparam code={start}", f"alterparam step_to={final}",
+                "reset", f"tran 1p {STEP_NS}n 0 1p", *lets,
+                f"wrdata stress_step_c{start}_c{final}.txt " + " ".join(names), ""]
+    out += ["alterparam step_to=-1", ""]
+    return out, len(STEPS) * STEP_NS
+
+
+def ramp_part(lets, names):
+    out = ["* supply ramps with the LO off, every order of vcc, vddh, vrefl and vrefh",
+           "alterparam drive=0", "alterparam code=31", "alterparam step_to=-1",
+           f"alterparam ramp={RAMP_NS}n",
+           "alterparam from_vcc=0", "alterparam from_vddh=0", "alterparam from_refl=0", "alterparam from_refh=0"]
+    stop = len(SUPPLIES) * RAMP_NS + 4
+    orders = list(itertools.permutations(SUPPLIES))
+    for order in orders:
+        for place, supply in enumerate(order):
+            out.append(f"alterparam up_{supply}={(place * RAMP_NS) + 1}n")
+        out += ["reset", f"tran 0.1n {stop}n 0 0.2n", *lets,
+                "wrdata stress_ramp_" + "_".join(order) + ".txt " + " ".join(names), ""]
+    return out, len(orders) * stop
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(description="Write the stress bench from the netlists in blocks/.")
+    options.add_argument("--parts", default=",".join(PARTS),
+                         help=f"comma-separated parts to include, of {', '.join(PARTS)} (default all)")
+    options.add_argument("--out", type=Path, default=ROOT / "benches" / "stress.sp")
+    options.add_argument("--include", default="", help="folder of chain.spice as the deck sees it (default beside it)")
+    args = options.parse_args(argv)
+    parts = [part for part in args.parts.split(",") if part]
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown or not parts:
+        sys.exit(f"stress_deck: unknown or no parts {', '.join(unknown)}, choose from {', '.join(PARTS)}")
+
     subcircuits = read_subcircuits()
     top = ["vcc", "vddh", "0", "lo_p", "lo_n", "ibias", "vrefl", "vrefh", "quad0", "quad1",
            "code0", "code1", "code2", "code3", "code4", "out_p", "out_n"]
     devices = []
-    flatten(subcircuits, "biops", "xdut", top, devices)
+    flatten(subcircuits, "biops", "xdut", top, devices, drawn_cells())
     lo_lets, lo_names = probes(devices, ("lv", "npn"))
     ramp_lets, ramp_names = probes(devices, ("lv", "hv"))
+    step_lets, step_names = probes(devices, ("lv", "hv", "npn"))
     nodes = sorted({node for _, _, terminals in devices for node in terminals.values() if node not in ("0", "gnd")})
 
-    out = ["BIOPS stress: 600 mVpp LO at codes 0 and 31 over their resonances, then supply ramps in every order",
+    out = ["BIOPS stress: 600 mVpp LO over the tank resonances and code steps, then supply ramps in every order",
            "* Generated by tools/stress_deck.py from the netlists in blocks/. Do not edit by hand.",
-           ".include chain.spice", ".include quad_pins.spice", "", ".control",
+           f".include {args.include}chain.spice", f".include {args.include}quad_pins.spice", "", ".control",
            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-           "save " + " ".join(nodes), "",
-           "* LO on, each code through its own tank resonance and the band edges"]
-    for code, band in BAND_GHZ.items():
-        for ghz in band:
-            label = str(ghz).replace(".", "p")
-            out += [f"alterparam drive=0.6", f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
-                    "reset", "tran 1p 0.85n 0 1p", *lo_lets,
-                    f"wrdata stress_lo_c{code}_f{label}.txt " + " ".join(lo_names), ""]
-    out += ["* supply ramps with the LO off, every order of vcc, vddh, vrefl and vrefh",
-            "alterparam drive=0", "alterparam code=31",
-            f"alterparam ramp={RAMP_NS}n",
-            "alterparam from_vcc=0", "alterparam from_vddh=0", "alterparam from_refl=0", "alterparam from_refh=0"]
-    supplies = ["vcc", "vddh", "refl", "refh"]
-    for order in itertools.permutations(supplies):
-        for place, supply in enumerate(order):
-            out.append(f"alterparam up_{supply}={(place * RAMP_NS) + 1}n")
-        out += ["reset", f"tran 0.1n {len(supplies) * RAMP_NS + 4}n 0 0.2n", *ramp_lets,
-                "wrdata stress_ramp_" + "_".join(order) + ".txt " + " ".join(ramp_names), ""]
+           "save " + " ".join(nodes), ""]
+    simulated = {}
+    for part in parts:
+        if part == "lo":
+            lines, simulated[part] = lo_part(lo_lets, lo_names)
+        elif part == "step":
+            lines, simulated[part] = step_part(step_lets, step_names)
+        else:
+            lines, simulated[part] = ramp_part(ramp_lets, ramp_names)
+        out += lines
     out += [".endc", ".end"]
-    (ROOT / "benches" / "stress.sp").write_text("\n".join(out) + "\n")
-    print(f"stress_deck: {len(devices)} devices, {len(lo_names)} LO probes, {len(ramp_names)} ramp probes")
+    args.out.write_text("\n".join(out) + "\n")
+    spans = ", ".join(f"{part} {ns:g} ns" for part, ns in simulated.items())
+    print(f"stress_deck: {len(devices)} devices, {len(lo_names)} LO probes, {len(ramp_names)} ramp probes; {spans}")
 
 
 if __name__ == "__main__":
