@@ -24,7 +24,7 @@ XQ1 out_n base_p emit gnd npn13G2 Nx=2
 XQ2 out_p base_n emit gnd npn13G2 Nx=2
 
 * tail
-* 240u/0.5u: 2.4 mA, the rest went to the phase-shifter tail; ng even, so the drain bar spans both outer npn
+* 240u/0.5u: 2.4 mA, the rest went to the phase-shifter tail
 XMT emit vbn gnd gnd sg13_lv_nmos w=240u l=0.5u ng=24
 
 * fixed tank capacitance with 70 fF mixer load and 200 pH coil

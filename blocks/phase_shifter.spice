@@ -12,9 +12,10 @@ XCC2 in_n base_n cap_cmim w=16.33u l=16.33u
 XRB1 base_p bias gnd rppd w=0.5u l=3.62u
 XRB2 base_n bias gnd rppd w=0.5u l=3.62u
 
-* base bias, replica of the selector load at 1/15 of its current
-* 2 kohm at 0.1 mA: vcc - 0.2 V, as the selector output sat before the coupling
-XRrep vcc bias gnd rppd w=0.5u l=3.62u
+* base bias
+* 2.5 kohm at 0.1 mA: vcc - 0.25 V. At code 0 the cascode source sits near vcc - 0.55 V,
+* and vcc - 0.2 V put the pair's base-collector junction 0.42 V forward at ss_cold.
+XRrep vcc bias gnd rppd w=0.5u l=4.57u
 * 2 kohm more keeps the replica NMOS drain under 1.32 V at 1.575 V vcc
 XRdrop bias rep_d gnd rppd w=0.5u l=3.62u
 XMrep rep_d vbn gnd gnd sg13_lv_nmos w=10u l=0.5u
@@ -30,8 +31,8 @@ XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=120u l=0.13u ng=24
 XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=120u l=0.13u ng=24
 
 * tail
-* 400u/0.5u: 4 mA, the cascode gm must push its source pole (gm over the source capacitance)
+* 420u/0.5u: 4.2 mA, the cascode gm must push its source pole (gm over the source capacitance)
 * past the LO. 4.5 mA puts the cascode gate-source at 1.34 V at ff_hot on code 31's own resonance.
-XMT emit vbn gnd gnd sg13_lv_nmos w=400u l=0.5u ng=40
+XMT emit vbn gnd gnd sg13_lv_nmos w=420u l=0.5u ng=42
 
 .ends phase_shifter

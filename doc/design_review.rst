@@ -74,3 +74,51 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - stress: vrefl and vrefh ramp as independent supplies in all 24 orders
 
 The reviewers also noted three gaps without a failing case. The LO-removed run is now the quiet bench, a row of our own configuration. Floating digital pins and a 20 % error in ibias are not simulated yet.
+
+Repairs after the review of the first-cut chain
+-----------------------------------------------
+
+Each finding of the review above, and each repair asked for with it, is closed or listed below. The runs named are `signoff sim` runs of the committed benches unless the row says scratch copy. Figures from the whole sign-off run are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fix
+     - Run or row that shows it
+   * - Scratch runs committed in the tree
+     - Removed. Scratch decks and runs stay under build/, which git ignores.
+     - `git ls-files` lists no run folder
+   * - 11: offsets stack through the DC-coupled limiters, selector and phase-shifter pair
+     - AC coupling with cap_cmim and a replica bias through rppd at the phase-shifter bases and at the selector inputs. The limiters carry only about 100 mVpp at 200 mVpp drive, so their offset had to be blocked before the selector too (doc/failures.rst).
+     - irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz; `make mismatch` for 100 samples at 28 GHz
+   * - 12: no room for layout capacitance
+     - Phase-shifter tail from 3.5 to 4 mA, taken from the output buffer, and larger base coupling and bias resistors. The search is in doc/attempts/phase_range.rst.
+     - `make range-loaded` (schematic with 16 fF per tank node and 8 fF per cascode source), then phase_range on the extracted core
+   * - 13: output-buffer bases and collectors both at vcc
+     - AC coupling puts the bases at vcc - 0.25 V. The stress bench now runs mid codes 11, 15 and 29 at their own resonances and probes every base.
+     - npn_bc_forward, a row of our own (at most 0.4 V, every corner)
+   * - 14: break-before-make of the tree's last level
+     - Each line follows its own-polarity shifter node through a pre-driver, so every switch closes before its partner opens.
+     - lv_stress and hv_stress, with code steps 0 to 31 and 31 to 0 at 600 mVpp and 23 GHz in the stress bench
+   * - 15: level shifters never flipped at the 1.08 V minimum high
+     - Run as a code step at 1.08 V in the crossings.
+     - `make crossings`, doc/crossings.rst
+   * - 16: the power figure credits a sinking reference
+     - Both references are counted at vddh, and a rail that sinks current is counted as zero. A unit test has a sinking rail in both orders.
+     - power; test_cli_power_sinking_rail
+   * - 17: quadrant changes not measured after 2.5 ns
+     - A quadrant step (0 to 2 at code 16) in the settle bench, read 10 ns after the step against a static run of the same length.
+     - settle_quadrant, a row of our own (at most 2 degrees, every corner)
+   * - 18: sg13_hv devices over 3.3 V in ramps
+     - Bound at 3.6 V, the highest IO supply at which the kit's own 3.3 V IO library is characterised.
+     - hv_stress, a row of our own (every corner, ramps and code steps)
+   * - Cascodes overstressed while a reference is missing (second review, case 2)
+     - The interlock senses vcc, vrefl and vrefh together and opens the root switch while any is missing. A PMOS on vrefh holds vtune at vcc when vddh is missing too.
+     - lv_stress, 24 supply orders of vcc, vddh, vrefl and vrefh
+   * - npn13G2 below zero Vce at 600 mVpp
+     - The devices are the selector's off pairs, whose emitters float. Not fixed. The named fix is a bleed on the switched emitters.
+     - stress prints npn_min_vce_v; listed in signoff/pending
+   * - CI over its 30 minute aim
+     - A larger transient step was measured and rejected, because even 1 ps reads the range 3 degrees low against 0.25 ps. The time of each bench is in the README.
+     - README, run time

@@ -71,3 +71,28 @@ Gear at a 1 ps step damps the tank
 ----------------------------------
 
 The range at 29.5 GHz and tt reads 95.6 degrees at a 1 ps maximum step, 98.1 at 0.5 ps and 98.6 at 0.25 ps, but 80.8 at 2 ps and 56.2 at 4 ps (scratch copies of the range deck, extracted core). The integration method damps the high-Q tank and lowers its effective Q, which shrinks the arc. Every chain figure at 1 ps is therefore about 3 degrees pessimistic on range, while image rejection moves by less than 0.02 degrees of quadrature error. We keep 1 ps, because a larger step moves the range by far more than 0.2 degrees and a smaller one doubles the run time. This is open.
+
+Cascode overstress at power-up with a reference missing
+-------------------------------------------------------
+
+The first interlock sensed only vcc. With vcc up and a string end still at 0 V the clamp held vtune near vcc - Vt (about 0.55 V), which left the cascode drain 1.405 V above its source at tt (stress bench, supply ramps). Fix: one stack senses vcc, vrefl and vrefh together and, through two buffers, opens the root switch and pulls vtune to vcc while any of them is missing. A PMOS from vcc to vtune with its gate on vrefh covers the case where vddh is missing too and nothing can open the root. The clamp is gone. A first version was too slow on a 5 ns ramp (vtune reached 1.7 V with vcc absent at ff_hot), and 95 fF on the interlock supply fixed it.
+
+The tree was pumped above vddh at every code step
+-------------------------------------------------
+
+Each tree line was driven from the opposite level-shifter node, whose rising edge is about 1 ns slower than its falling one. Switches therefore opened about 1 ns before their partners closed, the whole tree floated, and the rising gates pumped its nodes to 3.68 V and vtune to 2.64 V, 0.15 V above vrefh (stress bench with code steps, tt). Fix: each line now follows its own-polarity shifter node through a pre-driver, so every switch closes before its partner opens. Switches now close about 2 ns and open about 4 ns after the code pin at tt, which raised the settle error from 0.33 to 0.64 degrees.
+
+Kicks below ground under nodes at vddh
+--------------------------------------
+
+Once the hv devices were probed during code steps, three nodes showed kicks below ground: a floating shifter node went to -0.35 V at tt on the pin edge, a fast closing line pulled its partner to -0.26 V at ff_hot, and the receiver output was kicked to -0.25 V at ff_hot. Fix: 4 um keepers with a 6 um and 1 um shifter, slow 1 um pre-drivers with 3 um long NMOS, 12 um line NMOS, and 37 fF on each receiver output.
+
+Base-collector forward bias in the tuned stages
+-----------------------------------------------
+
+The output buffer's bases sat on the tank at vcc with their collectors at vcc, so at the mid codes whose tank resonates near the LO the base-collector junction went 0.56 V forward. AC coupling now puts the bases at vcc - 0.25 V, and the stress bench reads at most 0.26 V there at every corner (mid codes 11, 15 and 29 at their own resonances, 600 mVpp). The same bench then found the phase-shifter pair at 0.41 V (tt) and 0.42 V (ss_cold) at code 0, where the cascode source sits near vcc - 0.55 V. The make-before-break tree also draws charge from vtune on a 0 to 31 step and dips it by about 150 mV, which lowers the pair's collectors further. Fix: the phase-shifter bases moved from vcc - 0.2 V to vcc - 0.25 V.
+
+npn13G2 below zero Vce in the selector's off pairs
+--------------------------------------------------
+
+The stress bench reads npn_min_vce_v of -0.145 V at ss_cold (code 31, 20 GHz). The devices are the quadrant selector's off pairs (XQ1N, XQ3P, XQ3N). Their tail switches are open, so their emitters float near the base level (about 1.16 V) while the shared load at vcc - 0.2 V swings below them. No current flows, so the junction sees no stress, but the model is used outside its fitted range. A bleed of about 1 uA on each switched emitter would hold the off pairs a junction drop below their bases. This is open and listed.
