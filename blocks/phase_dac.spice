@@ -60,12 +60,13 @@ XI0N codeb0 code0 gnd gnd sg13_hv_nmos w=2u l=0.6u
 * 5u x 5u: the pin edge kicks the receiver output below gnd, -0.25 V without it under a
 * shifter node at vddh (ff_hot)
 XKC0 codeb0 gnd cap_cmim w=5u l=5u
-* 6u pull-downs against 1u/1u cross-coupled loads: the ratio of the first 12u/1u, which
-* flips at ss_cold with a 1.08 V high, with half the gate-drain coupling of the pin edge.
+* 9u pull-downs against 1u/1u cross-coupled loads: 6u did not flip at ss_cold with a 1.08 V
+* high and vddh at 3.465 V, and 12u let a code step pull the tree lines further below gnd
+* (sg13_hv devices at 3.598 V at ff_hot).
 * 4u/0.6u keepers hold the low node. With 12u and no keepers the pin edge took a
 * floating low node to -0.17 V under its partner at vddh (ff_hot).
-XL0NA lsb0 code0 gnd gnd sg13_hv_nmos w=6u l=0.6u
-XL0NB ls0 codeb0 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL0NA lsb0 code0 gnd gnd sg13_hv_nmos w=9u l=0.6u
+XL0NB ls0 codeb0 gnd gnd sg13_hv_nmos w=9u l=0.6u
 XL0PA lsb0 ls0 vddh vddh sg13_hv_pmos w=1u l=1u
 XL0PB ls0 lsb0 vddh vddh sg13_hv_pmos w=1u l=1u
 XL0KA lsb0 ls0 gnd gnd sg13_hv_nmos w=4u l=0.6u
@@ -91,8 +92,8 @@ XD0NB bitb0 yb0 gnd gnd sg13_hv_nmos w=12u l=0.6u
 XI1P codeb1 code1 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI1N codeb1 code1 gnd gnd sg13_hv_nmos w=2u l=0.6u
 XKC1 codeb1 gnd cap_cmim w=5u l=5u
-XL1NA lsb1 code1 gnd gnd sg13_hv_nmos w=6u l=0.6u
-XL1NB ls1 codeb1 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL1NA lsb1 code1 gnd gnd sg13_hv_nmos w=9u l=0.6u
+XL1NB ls1 codeb1 gnd gnd sg13_hv_nmos w=9u l=0.6u
 XL1PA lsb1 ls1 vddh vddh sg13_hv_pmos w=1u l=1u
 XL1PB ls1 lsb1 vddh vddh sg13_hv_pmos w=1u l=1u
 XL1KA lsb1 ls1 gnd gnd sg13_hv_nmos w=4u l=0.6u
@@ -110,8 +111,8 @@ XD1NB bitb1 yb1 gnd gnd sg13_hv_nmos w=12u l=0.6u
 XI2P codeb2 code2 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI2N codeb2 code2 gnd gnd sg13_hv_nmos w=2u l=0.6u
 XKC2 codeb2 gnd cap_cmim w=5u l=5u
-XL2NA lsb2 code2 gnd gnd sg13_hv_nmos w=6u l=0.6u
-XL2NB ls2 codeb2 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL2NA lsb2 code2 gnd gnd sg13_hv_nmos w=9u l=0.6u
+XL2NB ls2 codeb2 gnd gnd sg13_hv_nmos w=9u l=0.6u
 XL2PA lsb2 ls2 vddh vddh sg13_hv_pmos w=1u l=1u
 XL2PB ls2 lsb2 vddh vddh sg13_hv_pmos w=1u l=1u
 XL2KA lsb2 ls2 gnd gnd sg13_hv_nmos w=4u l=0.6u
@@ -129,8 +130,8 @@ XD2NB bitb2 yb2 gnd gnd sg13_hv_nmos w=12u l=0.6u
 XI3P codeb3 code3 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI3N codeb3 code3 gnd gnd sg13_hv_nmos w=2u l=0.6u
 XKC3 codeb3 gnd cap_cmim w=5u l=5u
-XL3NA lsb3 code3 gnd gnd sg13_hv_nmos w=6u l=0.6u
-XL3NB ls3 codeb3 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL3NA lsb3 code3 gnd gnd sg13_hv_nmos w=9u l=0.6u
+XL3NB ls3 codeb3 gnd gnd sg13_hv_nmos w=9u l=0.6u
 XL3PA lsb3 ls3 vddh vddh sg13_hv_pmos w=1u l=1u
 XL3PB ls3 lsb3 vddh vddh sg13_hv_pmos w=1u l=1u
 XL3KA lsb3 ls3 gnd gnd sg13_hv_nmos w=4u l=0.6u
@@ -148,8 +149,8 @@ XD3NB bitb3 yb3 gnd gnd sg13_hv_nmos w=12u l=0.6u
 XI4P codeb4 code4 vcc vcc sg13_hv_pmos w=4u l=0.5u
 XI4N codeb4 code4 gnd gnd sg13_hv_nmos w=2u l=0.6u
 XKC4 codeb4 gnd cap_cmim w=5u l=5u
-XL4NA lsb4 code4 gnd gnd sg13_hv_nmos w=6u l=0.6u
-XL4NB ls4 codeb4 gnd gnd sg13_hv_nmos w=6u l=0.6u
+XL4NA lsb4 code4 gnd gnd sg13_hv_nmos w=9u l=0.6u
+XL4NB ls4 codeb4 gnd gnd sg13_hv_nmos w=9u l=0.6u
 XL4PA lsb4 ls4 vddh vddh sg13_hv_pmos w=1u l=1u
 XL4PB ls4 lsb4 vddh vddh sg13_hv_pmos w=1u l=1u
 XL4KA lsb4 ls4 gnd gnd sg13_hv_nmos w=4u l=0.6u

@@ -96,3 +96,8 @@ npn13G2 below zero Vce in the selector's off pairs
 --------------------------------------------------
 
 The stress bench reads npn_min_vce_v of -0.145 V at ss_cold (code 31, 20 GHz). The devices are the quadrant selector's off pairs (XQ1N, XQ3P, XQ3N). Their tail switches are open, so their emitters float near the base level (about 1.16 V) while the shared load at vcc - 0.2 V swings below them. No current flows, so the junction sees no stress, but the model is used outside its fitted range. A bleed of about 1 uA on each switched emitter would hold the off pairs a junction drop below their bases. This is open and listed.
+
+Level shifters stuck at the 1.08 V minimum high
+-----------------------------------------------
+
+The crossings run of the settle bench at ss_cold with 1.08 V code highs gave 1.80 degrees with vddh at 3.135 V and 96.8 degrees with vddh at 3.465 V: on the 0 to 31 step at least one shifter never flipped. The pull-downs had been halved to 6 um, against 1u/1u loads, to reduce the pin edge's kick below ground, and at 3.465 V the cross-coupled PMOS won. Fix: 9 um pull-downs. The step error is now 0.66 and 0.76 degrees at the two vddh values, and the code steps at ff_hot put the sg13_hv devices at 3.585 V against 3.598 V with 12 um (scratch copies of the settle and stress decks).
