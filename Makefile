@@ -5,6 +5,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(empty) $(empty)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -27,9 +29,10 @@ signoff: layout
 # tank f0 and Q against vtune at three corners, then the table and plot in doc/
 tank:
 	@mkdir -p build/tank
+	signoff sim signoff/biops.toml tank --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tank/run \
+	  | tee build/tank/run.log
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/biops.toml tank --corner $$corner | tee build/tank/$$corner.log && \
-	  cp build/signoff/biops.sim.tank/spec/tank/$$corner/tank_table.txt build/tank/$$corner.txt || exit 1; \
+	  cp build/tank/run/spec/tank/$$corner/tank_table.txt build/tank/$$corner.txt || exit 1; \
 	done
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/tank_report.py build/tank doc
