@@ -19,13 +19,14 @@ XRdrop bias rep_d gnd rppd w=0.5u l=3.62u
 XMrep rep_d vbn gnd gnd sg13_lv_nmos w=10u l=0.5u
 
 * limiting pair
-* Nx=2: 1.2 mA per side, limits from about 0.1 V per side
+* Nx=2: 0.7 mA per side. At higher current density the pair limits softer, and 2.4 mA put
+* 3.6 dB between the swings of code 17 and code 31 at ss_cold against 2.7 dB at 1.4 mA.
 XQ1 out_n base_p emit gnd npn13G2 Nx=2
 XQ2 out_p base_n emit gnd npn13G2 Nx=2
 
 * tail
-* 240u/0.5u: 2.4 mA, the rest went to the phase-shifter tail
-XMT emit vbn gnd gnd sg13_lv_nmos w=240u l=0.5u ng=24
+* 140u/0.5u: 1.4 mA, 420 to 620 mVpp at 28 GHz over the codes
+XMT emit vbn gnd gnd sg13_lv_nmos w=140u l=0.5u ng=14
 
 * fixed tank capacitance with 70 fF mixer load and 200 pH coil
 * 8u x 6u: about 75 fF per side, with the 70 fF load sets the fixed second resonance in the band

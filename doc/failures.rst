@@ -101,3 +101,8 @@ Level shifters stuck at the 1.08 V minimum high
 -----------------------------------------------
 
 The crossings run of the settle bench at ss_cold with 1.08 V code highs gave 1.80 degrees with vddh at 3.135 V and 96.8 degrees with vddh at 3.465 V: on the 0 to 31 step at least one shifter never flipped. The pull-downs had been halved to 6 um, against 1u/1u loads, to reduce the pin edge's kick below ground, and at 3.465 V the cross-coupled PMOS won. Fix: 9 um pull-downs. The step error is now 0.66 and 0.76 degrees at the two vddh values, and the code steps at ff_hot put the sg13_hv devices at 3.585 V against 3.598 V with 12 um (scratch copies of the settle and stress decks).
+
+Output swing spread over the codes on the extracted core
+--------------------------------------------------------
+
+The first sign-off run on the extracted core read swing_flatness at 3.31, 3.64 and 3.27 dB (tt, ss_cold, ff_hot) against 3 dB, after the output buffer had gone from 3 to 2.4 mA and its bases had been AC-coupled. Code 31's tank gives the least swing and codes 16 and 17 the most. More buffer current made it worse (4.2 dB at 3 mA, ss_cold), because a pair at higher current density limits more softly, and a 250 fF coupling cap gained nothing. Fix: the buffer tail went down to 1.4 mA, which gives 2.75 dB at ss_cold and 2.50 dB at tt between codes 0, 16, 17 and 31, with at least 416 mVpp (scratch copies of the codes deck, extracted core). The range at 29.5 GHz rose with it, to 95.6 degrees at ss_cold.
