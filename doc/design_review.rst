@@ -91,12 +91,12 @@ Each finding of the review above, and each repair asked for with it, is closed o
      - `git ls-files` lists no run folder
    * - 11: offsets stack through the DC-coupled limiters, selector and phase-shifter pair
      - AC coupling with cap_cmim and a replica bias through rppd at the phase-shifter bases and at the selector inputs. The limiters carry only about 100 mVpp at 200 mVpp drive, so their offset had to be blocked before the selector too (doc/failures.rst).
-     - irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz; `make mismatch` for 100 samples at 28 GHz
+     - irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz; `make mismatch` for 100 samples at 28 GHz, which has not been run to completion (signoff/pending)
    * - 12: no room for layout capacitance
      - Phase-shifter tail from 3.5 to 4 mA, taken from the output buffer, and larger base coupling and bias resistors. The search is in doc/attempts/phase_range.rst.
-     - `make range-loaded` (schematic with 16 fF per tank node and 8 fF per cascode source), then phase_range on the extracted core
+     - Scratch runs of the range deck with 16 fF per tank node and 8 fF per cascode source (doc/attempts/phase_range.rst; `make range-loaded` repeats them on the whole range bench, and was not run on the final netlists), then phase_range on the extracted core
    * - 13: output-buffer bases and collectors both at vcc
-     - AC coupling puts the bases at vcc - 0.25 V. The stress bench now runs mid codes 11, 15 and 29 at their own resonances and probes every base.
+     - AC coupling puts the output-buffer bases at vcc - 0.25 V, and the phase-shifter bases moved to vcc - 0.25 V too. The stress bench now runs mid codes 11, 15 and 29 at their own resonances and probes every base.
      - npn_bc_forward, a row of our own (at most 0.4 V, every corner)
    * - 14: break-before-make of the tree's last level
      - Each line follows its own-polarity shifter node through a pre-driver, so every switch closes before its partner opens.

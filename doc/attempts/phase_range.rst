@@ -72,26 +72,30 @@ Before the core was drawn, the range had to hold with 16 fF on each tank node an
      - 95.1 / 86.3
      - Rejected.
 
-We adopted attempt 8 at 4.0 mA with the output buffer at 2.4 mA (an even finger count keeps the drawn tail symmetric). On the extracted core, which came to about 20 fF per tank node and 17 fF per cascode source (13 fF of it between drain and source inside the cascode), the range bench gives the figures below (`signoff sim signoff/biops.toml range --corner tt,ss_cold,ff_hot --at flo_ghz=26.5,28,29.5`, extracted core, the other blocks schematic).
+We adopted attempt 8 at 4.0 mA with the output buffer at 2.4 mA (an even finger count keeps the drawn tail symmetric). On the extracted core, which came to about 20 fF per tank node and 17 fF per cascode source (13 fF of it between drain and source inside the cascode), the range bench gave 98.4 / 101.8 / 95.6 degrees at tt, 96.1 / 98.0 / 92.3 at ss_cold and 99.3 / 103.2 / 96.2 at ff_hot (26.5 / 28 / 29.5 GHz, `signoff sim signoff/biops.toml range --at flo_ghz=26.5,28,29.5`, extracted core, the other blocks schematic).
+
+The extracted core did better than the schematic with the lumped loads (92.3 against 89.4 at ss_cold and 29.5 GHz), so loads to ground were a pessimistic stand-in for the drawing. Much of the extracted capacitance sits between the cascode's drain and source rather than to ground, and we have not run the case that separates the two.
+
+Three later changes moved the range at ss_cold and 29.5 GHz on the extracted core (range bench, quadrants 0 to 3):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - 26.5 GHz
-     - 28 GHz
-     - 29.5 GHz
-   * - tt
-     - 98.4
-     - 101.8
-     - 95.6
-   * - ss_cold
-     - 96.1
-     - 98.0
-     - 92.3
-   * - ff_hot
-     - 99.3
-     - 103.2
-     - 96.2
+   * - Attempt
+     - Change
+     - ss_cold 29.5 GHz (degrees)
+     - Result
+   * - 11
+     - New phase DAC (interlock on both references, make-before-break drivers) and the phase-shifter bases from vcc - 0.2 V to vcc - 0.25 V for base-collector bias
+     - 91.3 (DAC alone), 90.5 (both)
+     - Thin.
+   * - 12
+     - Phase-shifter tail 4.2 mA
+     - 91.4
+     - Kept. The cascode gate-source reads 1.294 V at ff_hot on code 31's own resonance, under 1.32 V.
+   * - 13
+     - Output buffer from 2.4 to 1.4 mA, for the swing spread over the codes
+     - 95.6 (26.5 GHz: 95.2; tt 97.2 at 26.5 and 98.2 at 29.5)
+     - Kept. We have not run down why the range rose with it.
 
-The extracted core does better than the schematic with the lumped loads (92.3 against 89.4 at ss_cold and 29.5 GHz), so loads to ground were a pessimistic stand-in for the drawing. Much of the extracted capacitance sits between the cascode's drain and source rather than to ground, and we have not run the case that separates the two.
+Note that every range figure above is read with a 1 ps maximum transient step, which reads about 3 degrees low against 0.25 ps at tt and 29.5 GHz (doc/failures.rst).
