@@ -22,18 +22,18 @@ The core, phase_shifter with output_buffer, is drawn by one klayout.db script (l
 
 ## Results
 
-The figures below come from `signoff sim` and `signoff run` runs of the committed benches, with the core extracted and the other blocks schematic. The rows function, phase_range, phase_range_band and irr come from the whole `.ci/run` of the final netlists in a clean clone, read as its benches finished (commit 71df05d, differing from this one in documents only). Rows marked "earlier netlist" were last run before the final current changes in the core (phase-shifter tail 4.2 mA, output buffer 1.4 mA) or in the DAC's level shifters (9 um pull-downs), and the run named is that one. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from `signoff sim` and `signoff run` runs of the committed benches, with the core extracted and the other blocks schematic. The rows function, phase_range, phase_range_band, phase_step, phase_monotonic, out_swing, swing_flatness and irr come from the whole `.ci/run` of the final netlists in a clean clone, read as its benches finished (commit 71df05d, differing from this one in documents only). Rows marked "earlier netlist" were last run before the final current changes in the core (phase-shifter tail 4.2 mA, output buffer 1.4 mA) or in the DAC's level shifters (9 um pull-downs), and the run named is that one. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 | clean-clone CI run |
 | phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 97.2 / 102.1 / 98.1 | 95.2 / 99.3 / 95.6 | 98.2 / 103.2 / 98.6 | clean-clone CI run |
 | phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 70.1 / 82.0 / 91.0 | 68.1 / 80.2 / 89.2 | 72.5 / 83.8 / 92.2 | clean-clone CI run, printed and gates nothing |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.68, 1.91 | 4.80, 0.74 | 6.57, 0.92 | codes, earlier netlist (buffer 2.4 mA) |
-| out_swing, swing_flatness at 28 GHz, codes 0, 16, 17 and 31 | at least 300 mVpp, at most 3 dB | 464, 2.50 | 416, 2.75 | | scratch copy of the codes deck with four codes |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.66, 1.84 | 5.27, 0.68 | 5.95, 1.06 | clean-clone CI run |
+| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 463, 2.57 | 416, 2.75 | 463, 2.60 | clean-clone CI run |
 | core_range (own row, core alone, signoff/biops_core.toml) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 126.9 / 125.9 / 116.0 | 121.5 / 120.7 / 112.0 | 131.4 / 129.3 / 115.5 | core configuration, first drawing |
 | irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.3 / 61.4 / 60.8 | 64.2 / 48.4 / 37.7 | 39.5 / 49.4 / 66.9 | clean-clone CI run |
-| irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz | at least 25 dB | 33.0 worst of 30 | | | irr with samples, earlier netlist (tail 4.0 mA) |
+| irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz | at least 25 dB | 33.0 worst of 30 (earlier netlist, tail 4.0 mA); 33.0 worst of the first 20 in the clean-clone CI run | | | irr with samples |
 | settle, settle_quadrant (own row) | at most 2 deg | 0.64, 0.26 | 0.61, 0.30 | 1.34, 0.19 | settle, earlier netlist (6 um pull-downs) |
 | power at tt | at most 36 mW | 34.4 | | | power, earlier netlist (tail 4.0 mA, buffer 2.4 mA) |
 | lv_stress | at most 1.32 V | 1.269 | 1.226 | 1.295 | stress, earlier netlist (buffer 2.4 mA, 6 um pull-downs) |
