@@ -22,7 +22,7 @@ The core, phase_shifter with output_buffer, is drawn by one klayout.db script (l
 
 ## Results
 
-The figures below come from `signoff sim` and `signoff run` runs of the committed benches, with the core extracted and the other blocks schematic. The rows function, phase_range, phase_range_band, phase_step, phase_monotonic, out_swing, swing_flatness and irr come from the whole `.ci/run` of the final netlists in a clean clone, read as its benches finished (commit 71df05d, differing from this one in documents only). Rows marked "earlier netlist" were last run before the final current changes in the core (phase-shifter tail 4.2 mA, output buffer 1.4 mA) or in the DAC's level shifters (9 um pull-downs), and the run named is that one. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from `signoff sim` and `signoff run` runs of the committed benches, with the core extracted and the other blocks schematic. The rows function, phase_range, phase_range_band, phase_step, phase_monotonic, out_swing, swing_flatness, irr and power come from the whole `.ci/run` of the final netlists in a clean clone, read as its benches finished (commit 71df05d, differing from this one in documents only). Rows marked "earlier netlist" were last run before the final current changes in the core (phase-shifter tail 4.2 mA, output buffer 1.4 mA) or in the DAC's level shifters (9 um pull-downs), and the run named is that one. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -33,9 +33,9 @@ The figures below come from `signoff sim` and `signoff run` runs of the committe
 | out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 463, 2.57 | 416, 2.75 | 463, 2.60 | clean-clone CI run |
 | core_range (own row, core alone, signoff/biops_core.toml) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 126.9 / 125.9 / 116.0 | 121.5 / 120.7 / 112.0 | 131.4 / 129.3 / 115.5 | core configuration, first drawing |
 | irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.3 / 61.4 / 60.8 | 64.2 / 48.4 / 37.7 | 39.5 / 49.4 / 66.9 | clean-clone CI run |
-| irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz | at least 25 dB | 33.0 worst of 30 (earlier netlist, tail 4.0 mA); 33.0 worst of the first 20 in the clean-clone CI run | | | irr with samples |
+| irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz | at least 25 dB | 33.0 worst of the 27 samples that had finished in the clean-clone CI run (33.0 worst of 30 on the earlier netlist, tail 4.0 mA) | | | irr with samples |
 | settle, settle_quadrant (own row) | at most 2 deg | 0.64, 0.26 | 0.61, 0.30 | 1.34, 0.19 | settle, earlier netlist (6 um pull-downs) |
-| power at tt | at most 36 mW | 34.4 | | | power, earlier netlist (tail 4.0 mA, buffer 2.4 mA) |
+| power at tt | at most 36 mW | 33.0 | | | clean-clone CI run (vcc 32.56 mW, vddh 0.04 mW, vrefh 0.45 mW, vrefl sinks and counts 0) |
 | lv_stress | at most 1.32 V | 1.269 | 1.226 | 1.295 | stress, earlier netlist (buffer 2.4 mA, 6 um pull-downs) |
 | hv_stress (own row) | at most 3.6 V | 3.409 | 3.226 | 3.588 | stress, same run |
 | npn_bc_forward (own row) | at most 0.4 V | 0.371 | 0.377 | 0.358 | stress, same run |
