@@ -12,7 +12,7 @@ SIM_JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test unit signoff layout layout-png tank stress-deck range-loaded mismatch crossings model-params curves clean
+.PHONY: all test unit signoff layout layout-png tank stress-deck range-loaded mismatch crossings model-params curves noise clean
 
 all:
 	signoff sim signoff/biops.toml rotate --corner tt
@@ -22,10 +22,17 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the core's short one fills the cores that the
+# chain's long benches leave idle. Each log is printed whole once its run ends.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # tank f0 and Q against vtune at three corners, then the table and plot in doc/
 tank:
@@ -69,6 +76,10 @@ curves: model-params
 	  --at flo_ghz=24.25,25,26,27,28,29,29.5 --out build/curves/irr | tee build/curves/irr.log
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/datasheet_plots.py build/curves build/model_tt/spec/model/tt doc
+
+# output noise density from .noise with the LO off, an estimate for the datasheet
+noise:
+	signoff sim benches/blocks/noise.toml noise --corner tt,ss_cold,ff_hot --out build/noise | tee build/noise.log
 
 # 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, outside CI
 mismatch:
