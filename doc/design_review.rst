@@ -122,3 +122,49 @@ Each finding of the review above, and each repair asked for with it, is closed o
    * - CI over its 30 minute aim
      - A larger transient step was measured and rejected, because even 1 ps reads the range 3 degrees low against 0.25 ps. The time of each bench is in the README.
      - README, run time
+
+Model, control logic and faults
+-------------------------------
+
+The plan's sections on the model and the logic were worked through against what was built. Each case below has the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 30 26
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A model fitted from runs that share the chain's own results would agree with the chain by construction.
+     - Model row without meaning
+     - The model bench makes its own block runs: the DAC alone, the core driven by the front end with vtune from a source, and each quadrant at the core input. The chain at every code is run only to be compared.
+     - model (at most 3 degrees, tt)
+   * - The DAC's output impedance is part of the tank's drive: a model that feeds vtune from an ideal tap misses the LO current through the cascode gates.
+     - Model error up to 2.6 degrees at code 31
+     - Each code's tap, output resistance and output capacitance come from the DAC run and feed the core runs (doc/failures.rst).
+     - model
+   * - The string taps bend at both ends, so a coarse grid in vtune misses codes 1, 2 and 30.
+     - Model error up to 2.5 degrees
+     - Grid at codes 0, 1, 2, 4 to 28 in steps of 4, 30 and 31.
+     - model
+   * - A slip in the top level that the model cannot see, for example two code pins crossed on their way to the DAC, would leave every block run unchanged.
+     - Wrong phase in the product
+     - The model row compares the model with the chain at every code, so such a slip is caught (planted fault code_bits_crossed).
+     - model, fault code_bits_crossed
+   * - Reset while a word is half shifted, with the clock stopped high or low, or with unknown inputs, could leave an output unknown.
+     - Unknown phase after power-up
+     - Both registers reset asynchronously. The reset test drives X on sdi and update and checks every output bit.
+     - logic_reset (Icarus)
+   * - Two paths in a chain must take their words from one 14-bit stream and switch on the same clock edge, and a word shifted without an update must not reach the outputs.
+     - Wrong beam
+     - The self-checking bench chains two paths behind two models, checks every clock edge against a reference of the chain, and plants a word-order slip (phase_word_order).
+     - logic_bench, fault phase_word_order
+   * - The routed logic must meet timing at the slow and the fast corner with a 5 % derate, and the stock flow repairs only one corner.
+     - Setup or hold fails in silicon
+     - The flow repairs at both corners (CORNERS = slow fast) with a hold margin, and the slack is read again from the final database with one corner's Liberty at a time.
+     - logic_setup, logic_hold, logic_route
+   * - The chain's additive noise is not simulated in transient, because ngspice's devices are silent there.
+     - Unverified noise
+     - An estimate from .noise with the LO off, where every stage has its full small-signal gain, so it errs high. It is given in the datasheet as an estimate.
+     - `make noise`

@@ -106,3 +106,8 @@ Output swing spread over the codes on the extracted core
 --------------------------------------------------------
 
 The first sign-off run on the extracted core read swing_flatness at 3.31, 3.64 and 3.27 dB (tt, ss_cold, ff_hot) against 3 dB, after the output buffer had gone from 3 to 2.4 mA and its bases had been AC-coupled. Code 31's tank gives the least swing and codes 16 and 17 the most. More buffer current made it worse (4.2 dB at 3 mA, ss_cold), because a pair at higher current density limits more softly, and a 250 fF coupling cap gained nothing. Fix: the buffer tail went down to 1.4 mA, which gives 2.75 dB at ss_cold and 2.50 dB at tt between codes 0, 16, 17 and 31, with at least 416 mVpp (scratch copies of the codes deck, extracted core). The range at 29.5 GHz rose with it, to 95.6 degrees at ss_cold.
+
+Model off the chain where vtune sees the DAC
+--------------------------------------------
+
+The first fit fed the core's vtune from the tap voltage through 1.5 kohm alone, as the core range bench does, and took the tank from every fourth code. Against the extracted chain at 28 GHz (tt) the model was within 2.35 degrees, most of it at codes 17 to 21, where the buffer's lag had been taken as a function of frequency alone although it moves with the tank's level. With the buffer's share fitted at each grid point instead, code 31 came out 2.6 degrees off (a refit of the same runs). The DAC's output is 2.6 to 5.1 kohm with about 240 fF on it (the bypass cap_cmim and wiring), and that capacitance, not the resistance, holds vtune against the LO current through the cascode gates. With each code's output resistance and capacitance in the core runs the worst error moved to codes 1 and 2 (2.50 degrees), because the string taps bend at both ends (code 0 to 1 is a 130 mV step, code 30 to 31 a 190 mV step) and the grid skipped them. Fix: the model bench reads each code's tap, output resistance and output capacitance from the DAC alone (an operating point and two small-signal points), the core runs see that source, and the grid includes codes 1, 2 and 30. The largest error fell to 1.09 degrees (model bench, tt).
