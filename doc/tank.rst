@@ -6,7 +6,7 @@ The phase range of BIOPS rests on one figure: how far the cascodes retune the ta
 How it is measured
 ------------------
 
-The tank bench (benches/tank.sp, run by ``make tank``) drives phase_shifter with output_buffer, the two coils and the 70 fF mixer load from a source that copies the quadrant selector's output: DC at vcc - 0.2 V through the selector's 135 ohm load. vtune is stepped from vcc to vcc + 1.1 V and the LO from 20 to 38 GHz. Each point is a transient from its own operating point, and the tank voltage is compared with the drive over 10 settled cycles by a discrete Fourier sum. For each vtune the complex response is fitted to a parallel resonance with a fixed delay, gain exp(-j w delay) / (1 + j Q (f/f0 - f0/f)), which gives f0 and the loaded Q. The capacitance per side is 1/((2 pi f0)^2 L) with L = 200 pH. The table and plot are schematic, from the tank bench run by ``make tank`` on the first-cut core (phase-shifter tail at 3.5 mA, DC-coupled bases, drive amplitude 0.25 V per side). The core is now drawn, with a 4.2 mA tail and AC-coupled bases, and ``make tank`` now runs on the extracted core, but it has not been run again, so the figures here are the first cut's.
+The tank bench (benches/tank.sp, run by ``make tank``) drives phase_shifter with output_buffer, the two coils and the 70 fF mixer load from a source that copies the quadrant selector's output: DC at vcc - 0.2 V through the selector's 135 ohm load. vtune is stepped from vcc to vcc + 1.1 V and the LO from 20 to 38 GHz. Each point is a transient from its own operating point, and the tank voltage is compared with the drive over 10 settled cycles by a discrete Fourier sum. For each vtune the complex response is fitted to a parallel resonance with a fixed delay, gain exp(-j w delay) / (1 + j Q (f/f0 - f0/f)), which gives f0 and the loaded Q. The capacitance per side is 1/((2 pi f0)^2 L) with L = 200 pH. The table and plot are schematic, from the tank bench run by ``make tank`` on the first-cut core (phase-shifter tail at 3.5 mA, DC-coupled bases, drive amplitude 0.25 V per side). The core is now drawn, with a 4.2 mA tail and AC-coupled bases, and ``make tank`` now runs on the extracted core, but it has not been run again, so the figures here are the first cut's. The model bench fits f0 and Q of the drawn core at the selector's real drive on every run, and its typical fit is plotted in the datasheet (doc/datasheet.rst): f0 from 33.0 to 23.2 GHz and a loaded Q of 4.5 to 7.7 over the string span, extracted, tt.
 
 What we found
 -------------

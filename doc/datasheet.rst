@@ -1,0 +1,317 @@
+BIOPS datasheet
+===============
+
+BIOPS is an LO quadrature generator and phase rotator for the 24.25 to 29.5 GHz 5G NR bands (n257, n258, n261) on IHP SG13G2. One copy sits in each antenna path of a phased-array transceiver. It takes a differential LO, returns it delayed by a programmed phase into the mixer's 70 fF per side, and covers the whole circle: a 2-bit quadrant selects I, Q, -I or -Q, and a 5-bit code adds a continuous lag of more than 90 degrees inside the quadrant.
+
+How it works
+------------
+
+An npn13G2 input buffer drives a two-stage RC polyphase filter, whose limiting buffers give I and Q. The quadrant selector is four npn13G2 pairs on one load, with I, Q, -I and -Q on their bases and one tail switched on by the decoder. The phase-shift stage that follows carries the technique. Its npn13G2 pair works into a tank of a 200 pH coil and the drain capacitance of two sg13_lv cascodes. A 5-bit DAC on the 3.3 V rail drives the cascode gates (vtune) from vcc + 0.25 V, where the cascodes are saturated, to vcc + 1.0 V, where they are in triode. The drain capacitance grows as they go into triode, the tank's resonance falls from about 33 to 23 GHz, and the LO, which sits between those, lags more with each code. A limiting output buffer with a second, fixed resonance restores the swing.
+
+Phase is the lag of the output fundamental behind the LO. A higher code adds lag, and each quadrant adds 90 degrees, so code 31 of one quadrant overlaps code 0 of the next. The drawn core (phase-shift stage and output buffer) is 52.1 by 87.5 um. The coils sit outside it.
+
+.. image:: biops_core_layout.png
+   :width: 300
+
+Every stage is AC-coupled with cap_cmim where DC levels would stack or an offset would be multiplied into the next pair, and each base takes its bias from a replica through rppd. The DAC's string is rhigh between vrefl and vrefh with segments sized so that phase is near-linear in code, and its sg13_hv transmission-gate tree is driven from level shifters on the 1.2 V code pins. An interlock keeps the tree open and vtune at vcc while vcc, vrefl or vrefh is missing.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Level
+   * - vcc, gnd
+     - supply
+     - 1.425 to 1.575 V
+   * - vddh
+     - supply
+     - 3.135 to 3.465 V, DAC level shifters and tree only
+   * - lo_p, lo_n
+     - input
+     - 200 to 600 mVpp differential from 2 x 50 ohm, nominal 400 mVpp
+   * - ibias
+     - input
+     - 100 uA into the pin
+   * - vrefl, vrefh
+     - input
+     - string ends at vcc + 0.25 V and vcc + 1.0 V, from the 3.3 V rail through 100 ohm
+   * - quad[1:0], code[4:0]
+     - input
+     - 1.2 V CMOS from the sg13g2 standard cells (high at least 1.08 V)
+   * - out_p, out_n
+     - output
+     - at least 300 mVpp differential into 70 fF per side
+   * - tank_p, tank_n, out_p, out_n coil ports
+     - passive
+     - 200 pH coils with Q 10 at 28 GHz to vcc, outside the core
+
+The phase word comes from phase_control, a serial port on the standard-cell supply. A 7-bit word {quad, code} is shifted in MSB first on clk, along a daisy chain of antenna paths (sdo of one path to sdi of the next), and update copies every path's word to its outputs on the same clock edge. rst_n sets quadrant 0 and code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - phase_control port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - serial clock, 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sdi, sdo
+     - input, output
+     - serial data in and out of the 7-bit shadow register
+   * - update
+     - input
+     - copies the shadow register to quad and code when high at a rising clk edge
+   * - quad[1:0], code[4:0]
+     - output
+     - to BIOPS
+
+Operating conditions
+--------------------
+
+The three sign-off corners are tt (1.5 V, 3.3 V, 27 C), ss_cold (ss transistors, 1.425 V, 3.135 V, -20 C) and ff_hot (ff transistors, 1.575 V, 3.465 V, 85 C). The specification's ranges were also pulled apart once outside CI (doc/crossings.rst).
+
+Results
+-------
+
+Every figure below is from the whole sign-off run of commit 93550d9 (later commits change documents only) in a clean clone with an empty HOME (`.ci/run`), unless the row names another run. "Chain" rows simulate the whole chain with the drawn core extracted (capacitance only) and the other blocks as schematics, "core" rows the extracted core alone, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - function_tt, function (phase circle at 28 GHz)
+     - 360 deg
+     - 360
+     - 360
+     - 360
+     - chain
+   * - phase_range at 26.5 / 28 / 29.5 GHz (worst quadrant, deg)
+     - at least 90
+     - 97.2 / 102.1 / 98.1
+     - 95.2 / 99.3 / 95.6
+     - 98.2 / 103.2 / 98.6
+     - chain
+   * - phase_range_band at 24.25 / 25 / 25.75 GHz (stretch, deg)
+     - at least 90
+     - 70.1 / 82.0 / 91.0
+     - 68.1 / 80.2 / 89.2
+     - 72.5 / 83.8 / 92.2
+     - chain, printed and gates nothing
+   * - phase_step (largest step over the 32 codes at 28 GHz, deg)
+     - at most 8
+     - 4.66
+     - 5.27
+     - 5.95
+     - chain
+   * - phase_monotonic (smallest step, deg)
+     - at least 0
+     - 1.84
+     - 0.68
+     - 1.06
+     - chain
+   * - out_swing (smallest over the codes at 28 GHz, mVpp)
+     - at least 300
+     - 463
+     - 416
+     - 463
+     - chain
+   * - swing_flatness (spread over the codes, dB)
+     - at most 3
+     - 2.57
+     - 2.75
+     - 2.60
+     - chain
+   * - irr at 24.25 / 27 / 29.5 GHz, 200 mVpp (dB)
+     - at least 25
+     - 63.3 / 61.4 / 60.8
+     - 64.2 / 48.4 / 37.7
+     - 39.5 / 49.4 / 66.9
+     - chain
+   * - irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz (dB)
+     - at least 25
+     - 33.0 / 33.0 / 32.8
+     -
+     -
+     - chain, mismatch at tt
+   * - irr_30 (stretch)
+     - at least 30
+     - met, as irr
+     - met, as irr
+     - met, as irr
+     - chain, printed and gates nothing
+   * - irr_drive (own) at 24.25 / 27 / 29.5 GHz, 400 and 600 mVpp (dB)
+     - at least 25
+     - 45.8 / 56.1 / 53.4
+     -
+     -
+     - chain
+   * - settle (10 ns after a 0 to 31 or 31 to 0 step, deg)
+     - at most 2
+     - 0.64
+     - 0.58
+     - 1.25
+     - chain
+   * - settle_quadrant (own, 10 ns after a quadrant step, deg)
+     - at most 2
+     - 0.21
+     - 0.25
+     - 0.18
+     - chain
+   * - power (mW)
+     - at most 36
+     - 33.0
+     -
+     -
+     - chain
+   * - lv_stress (sg13_lv, V)
+     - at most 1.32
+     - 1.266
+     - 1.223
+     - 1.291
+     - chain
+   * - hv_stress (own, sg13_hv, V)
+     - at most 3.6
+     - 3.407
+     - 3.232
+     - 3.585
+     - chain
+   * - npn_bc_forward (own, V)
+     - at most 0.4
+     - 0.371
+     - 0.377
+     - 0.358
+     - chain
+   * - quiet (own, output with the LO removed, mVpp)
+     - at most 10
+     - 0.005
+     - 0.003
+     - 0.004
+     - chain
+   * - core_range (own, core alone at 26.5 / 28 / 29.5 GHz, deg)
+     - at least 90
+     - 130.6 / 132.2 / 124.0
+     - 125.4 / 128.0 / 121.6
+     - 136.0 / 135.1 / 121.8
+     - core
+   * - model (largest model error over the codes at 28 GHz, deg)
+     - at most 3
+     - 1.09
+     -
+     -
+     - model against the chain
+   * - logic_bench (failures), logic_reset (unknown output bits)
+     - 0
+     - 0, 0
+     -
+     -
+     - logic, Icarus
+   * - logic_setup, logic_hold (ns, slow and fast corner with 5 % derate)
+     - at least 0
+     - 6.09, 0.199
+     -
+     -
+     - logic, routed
+   * - logic_route (routing and antenna violations)
+     - 0
+     - 0
+     -
+     -
+     - logic, routed
+
+The stress bench also prints the lowest npn13G2 Vce, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float while their tail is off (doc/failures.rst). No current flows, but the model is used outside its fitted range. It is not a row, and it is listed as open.
+
+Image rejection under mismatch over 100 samples at tt and 28 GHz (`make mismatch`, commit 7d0d58d netlists, which equal these) is 30.1 dB at worst with a median of 37.8 dB, so every sample holds 25 and 30 dB (doc/mismatch.rst). The crossings of the specification's ranges hold every row they were run against (doc/crossings.rst).
+
+Main curves
+-----------
+
+The plots are generated by tools/datasheet_plots.py at the end of `make curves`.
+
+Phase and swing against code at 28 GHz for every quadrant come from the codes bench of the chain with the extracted core at tt (`make curves` on the netlists of commit e413c35). Each quadrant's arc covers more than 90 degrees, so the arcs overlap and the circle is closed.
+
+.. image:: datasheet_phase_code.png
+   :width: 480
+
+.. image:: datasheet_swing_code.png
+   :width: 480
+
+Image rejection against frequency is the worst adjacent-quadrant pair at codes 0 and 31 and 200 mVpp, from the irr bench of the chain with the extracted core at tt, without mismatch (same run).
+
+.. image:: datasheet_irr.png
+   :width: 480
+
+The model's phase map covers every quadrant and code from 24.25 to 29.5 GHz in 0.25 GHz steps. The plot shows quadrant 0 at every fourth code. The tank's f0 and loaded Q against vtune are the model's fit to the core's block runs (extracted core, tt, at the selector's real drive). Both come from the model bench as `make model-params` ran it on the same netlists.
+
+.. image:: datasheet_phase_map.png
+   :width: 480
+
+.. image:: datasheet_tank.png
+   :width: 480
+
+The model
+---------
+
+phase_model (model/phase_model.sv) gives the lag and the swing at any quadrant, code and LO frequency from the equations of the chain. The code selects a string tap voltage. f0, the loaded Q, a gain and a delay of the tank are interpolated in vtune between grid points, and the tank adds atan(Q (f/f0 - f0/f)) of lag. The output buffer adds a fixed resonance of its own and limits in amplitude. The front end adds a lag for each quadrant, quadratic in frequency. Every parameter comes from block runs that the model bench (benches/model/model.py) makes at the corner itself: the DAC's taps and output impedance at every code, the core against vtune driven by the input buffer, polyphase filter and selector, and each quadrant's lag at the core input. The bench then runs the chain with the extracted core at every code at 28 GHz and prints the largest difference, which is the model row. In the sign-off run that difference is 1.09 degrees at tt.
+
+Away from 28 GHz the map is the model's alone. Its arc from code 0 to code 31 can be set against the range bench, which runs the chain at codes 0 and 31 (tt, the sign-off run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - 24.25
+     - 25
+     - 25.75
+     - 26.5
+     - 28
+     - 29.5
+   * - Model arc (deg)
+     - 71.3
+     - 82.8
+     - 90.8
+     - 96.1
+     - 100.3
+     - 97.4
+   * - Chain range (deg)
+     - 70.1
+     - 82.0
+     - 91.0
+     - 97.2
+     - 102.1
+     - 98.1
+
+What changed from the 22 nm FD-SOI design
+-----------------------------------------
+
+The technique comes from "Power-efficient LO phase-shifting chain for sub-30 GHz 5G NR phased-array transceivers in 22 nm FD-SOI" (chapters 4 and 5). Its ratios do not carry over to SG13G2, and the design changed in five places.
+
+Cascode capacitance ratio. The 22 nm design used complementary NMOS and PMOS cascodes and reached 1.8 to 1 in drain capacitance (130 to 230 fF) with an average Q of 10 (section 4.3). SG13G2's sg13_lv channel is short for capacitance, so overlap and junction charge dominate, and the body sits at ground, which raises the threshold near the rail. We use NMOS cascodes only, 120 um by 0.13 um per side with nothing else on the tank. At the real drive the tank's f0 moves from 33.0 to 23.2 GHz, a capacitance ratio of about 2.0, but the loaded Q is only 4.5 to 7.7 because of triode loss and the coil's Q of 10. The wider swing in f0 makes up for the lower Q, and capacitance is no longer the limit.
+
+The source pole. At code 0 the saturated cascode passes the pair current through its own source pole (gm over about 180 fF), which lags at 29.5 GHz while the top code, in triode, does not. This delay, not capacitance, sets the range at the top of the band.
+
+Current. To push the source pole up, the phase-shifter tail carries 4.2 mA (6.3 mW at 1.5 V) against 5.6 mW for the whole 22 nm phase shifter at 0.85 V. The output buffer was brought down to 1.4 mA to pay for it, because the limiting buffer has swing to spare.
+
+String ends following vcc. The cascode's state is set by vtune against its drain, which sits at vcc. Fixed string ends would lose triode at the top code at high supply, so vrefl and vrefh follow vcc at vcc + 0.25 V and vcc + 1.0 V. The string top is then above the specification's "about 2.2 V", and the binding limit is the 1.32 V stress on the cascodes.
+
+AC coupling. The 22 nm chain was DC-coupled. In SG13G2 the kit draws each npn13G2's area with a 10 % sigma at any size, and the first cut, DC-coupled from the limiters through the selector into the phase shifter, lost 20 dB of image rejection to the stacked offsets. Every such stage is now AC-coupled with a replica bias.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the chain's noise is an estimate from .noise (`make noise`, benches/blocks/noise.sp). It is taken at an operating point with the LO off, quadrant 0 and code 16, where every stage has its full small-signal gain, so it errs high for a chain whose stages limit. The differential output noise density at 28 GHz is 45.6 nV/sqrt(Hz) at tt, 39.0 at ss_cold and 38.3 at ff_hot. Against the 618 mVpp that code 16 gives at tt, the additive noise floor is about -134 dBc/Hz, of which half, about -137 dBc/Hz, is phase noise once the next stage limits. These are estimates, not simulated in transient.

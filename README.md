@@ -20,30 +20,32 @@ The core, phase_shifter with output_buffer, is drawn by one klayout.db script (l
 
 ![Layout of the core](doc/biops_core_layout.png)
 
+phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the chain: lag and swing against quadrant, code and LO frequency, from the string taps, the tank's f0 and loaded Q against vtune, each quadrant's lag at the core input and the output buffer's resonance. The model bench fits those from block runs that it makes at the corner, then compares the model with the extracted chain at every code at 28 GHz. phase_control (logic/phase_control.sv) takes a 7-bit phase word per antenna path over a daisy-chained serial port and applies every path's word on one update strobe. The datasheet (doc/datasheet.rst) has the pins, the results at every corner and the main curves.
+
 ## Results
 
-The figures below come from `signoff sim` and `signoff run` runs of the committed benches, with the core extracted and the other blocks schematic. The rows function, phase_range, phase_range_band, phase_step, phase_monotonic, out_swing, swing_flatness, irr and power come from the whole `.ci/run` of the final netlists in a clean clone, read as its benches finished (commit 71df05d, differing from this one in documents only). Rows marked "earlier netlist" were last run before the final current changes in the core (phase-shifter tail 4.2 mA, output buffer 1.4 mA) or in the DAC's level shifters (9 um pull-downs), and the run named is that one. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from the whole sign-off run of commit 93550d9 (later commits change documents only) in a clean clone with an empty HOME (`.ci/run`), with the core extracted and the other blocks schematic, unless a row names another run. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has every row at every frequency and the main curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 | clean-clone CI run |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 97.2 / 102.1 / 98.1 | 95.2 / 99.3 / 95.6 | 98.2 / 103.2 / 98.6 | clean-clone CI run |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 70.1 / 82.0 / 91.0 | 68.1 / 80.2 / 89.2 | 72.5 / 83.8 / 92.2 | clean-clone CI run, printed and gates nothing |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.66, 1.84 | 5.27, 0.68 | 5.95, 1.06 | clean-clone CI run |
-| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 463, 2.57 | 416, 2.75 | 463, 2.60 | clean-clone CI run |
-| core_range (own row, core alone, signoff/biops_core.toml) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 126.9 / 125.9 / 116.0 | 121.5 / 120.7 / 112.0 | 131.4 / 129.3 / 115.5 | core configuration, first drawing |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.3 / 61.4 / 60.8 | 64.2 / 48.4 / 37.7 | 39.5 / 49.4 / 66.9 | clean-clone CI run |
-| irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz | at least 25 dB | 33.0 worst of the 27 samples that had finished in the clean-clone CI run (33.0 worst of 30 on the earlier netlist, tail 4.0 mA) | | | irr with samples |
-| settle, settle_quadrant (own row) | at most 2 deg | 0.64, 0.26 | 0.61, 0.30 | 1.34, 0.19 | settle, earlier netlist (6 um pull-downs) |
-| power at tt | at most 36 mW | 33.0 | | | clean-clone CI run (vcc 32.56 mW, vddh 0.04 mW, vrefh 0.45 mW, vrefl sinks and counts 0) |
-| lv_stress | at most 1.32 V | 1.269 | 1.226 | 1.295 | stress, earlier netlist (buffer 2.4 mA, 6 um pull-downs) |
-| hv_stress (own row) | at most 3.6 V | 3.409 | 3.226 | 3.588 | stress, same run |
-| npn_bc_forward (own row) | at most 0.4 V | 0.371 | 0.377 | 0.358 | stress, same run |
-| model, logic rows | | | | | not built (signoff/pending) |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 97.2 / 102.1 / 98.1 | 95.2 / 99.3 / 95.6 | 98.2 / 103.2 / 98.6 |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 70.1 / 82.0 / 91.0 | 68.1 / 80.2 / 89.2 | 72.5 / 83.8 / 92.2 |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.66, 1.84 | 5.27, 0.68 | 5.95, 1.06 |
+| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 463, 2.57 | 416, 2.75 | 463, 2.60 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.3 / 61.4 / 60.8 | 64.2 / 48.4 / 37.7 | 39.5 / 49.4 / 66.9 |
+| irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz | at least 25 dB | 33.0 / 33.0 / 32.8 | | |
+| settle, settle_quadrant (own row) | at most 2 deg | 0.64, 0.21 | 0.58, 0.25 | 1.25, 0.18 |
+| power | at most 36 mW | 33.0 | | |
+| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.266, 3.407, 0.371 | 1.223, 3.232, 0.377 | 1.291, 3.585, 0.358 |
+| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 130.6 / 132.2 / 124.0 | 125.4 / 128.0 / 121.6 | 136.0 / 135.1 / 121.8 |
+| model, largest error against the chain over the codes at 28 GHz | at most 3 deg | 1.09 | | |
+| logic_bench, logic_reset | 0 | 0, 0 | | |
+| logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
 
-The stress bench also prints npn_min_vce_v, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float (doc/failures.rst). It is not a row and stands in signoff/pending.
+Outside CI, 100 mismatch samples of image rejection at tt and 28 GHz give 30.1 dB at worst (`make mismatch`, doc/mismatch.rst), and every crossing of the specification's ranges holds the rows it was run against (`make crossings` on these netlists, doc/crossings.rst). The stress bench also prints npn_min_vce_v, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float (doc/failures.rst). It is not a row and stands in signoff/pending.
 
-The whole sign-off of this commit is the CI run. Only a last line of `SIGNOFF PASS` is signed off, and this commit ends in `SIGNOFF OPEN` at best, because the model and the control logic are not built.
+Only a last line of `SIGNOFF PASS` is signed off. In the run above both configurations ended in `SIGNOFF PASS`: every row met, the three planted faults of the chain (q_crossed, code_bits_crossed, phase_word_order) and the layout fault of the core (cascode_gate_open) caught.
 
 ## Running it
 
@@ -64,6 +66,9 @@ These run by hand and are not part of CI:
 | `make range-loaded` | The range bench on the schematic core with the loads the drawing was allowed (16 fF per tank node, 8 fF per cascode source) |
 | `make mismatch` | 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, written to doc/mismatch.rst |
 | `make crossings` | The shortest chain benches at the crossings of the specification's ranges, written to doc/crossings_table.rst |
+| `make model-params` | The model bench at tt, whose fitted parameters are copied to model/phase_model_tt.params for the logic bench |
+| `make curves` | Every code of every quadrant and image rejection over the band at tt, then the datasheet's plots in doc/ |
+| `make noise` | Output noise density from .noise with the LO off at three corners, an estimate for the datasheet |
 
 `.ci/run` installs what the tests use and runs `make test`.
 
@@ -76,24 +81,45 @@ These run by hand and are not part of CI:
 | IHP SG13G2 (ihp-sg13g2 under PDK_ROOT) | Device models, PCells and the npn13G2 cell for the layout, DRC and LVS decks |
 | KLayout's Python module (klayout.db) | The layout script, under $PYTHON_EXE |
 | Magic and netgen | Extraction and LVS inside `signoff` |
-| Python 3 with numpy and pytest | The measurement module, the report generators and their tests; matplotlib for `make tank` only |
+| Python 3 with numpy and pytest | The measurement module, the model bench, the report generators and their tests; matplotlib for `make tank` and `make curves` only |
+| Icarus Verilog (iverilog, vvp) | The model's phase map, the logic bench and the reset test |
+| OpenROAD flow scripts ($FLOW_HOME) with Yosys and OpenROAD | phase_control from RTL to a routed block on the kit's standard cells, timed at the slow and fast corners |
 
 ### Run time
 
-No whole `.ci/run` of these netlists has finished here yet. One in a fresh clone with an empty HOME, on this machine's 8 cores, had finished the rotate and range benches and 10 of the 39 irr runs after 31 minutes, so we expect the whole run to take over an hour (the first cut's took 2078 s). The extracted core roughly doubles the cost of a chain state against the schematic core (about 30 to 35 s for a 0.85 ns state on one thread under full load), and the sign-off run of the models configuration is about 480 CPU-minutes. The largest shares are irr with its 30 mismatch runs (about 160 CPU-minutes), range (about 75), stress (3 runs of about 21 minutes), codes (3 runs of about 20 minutes) and settle (3 runs of about 15 minutes). This is well over the 30 minutes we aim at for CI.
+The whole `.ci/run` of commit 93550d9 in a fresh clone with an empty HOME took 3625 s on this machine's 8 cores. Its first 12 minutes shared the machine with the end of a `make curves` run. That is twice the 30 minutes we aim at. `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction, core_range at three corners and its layout fault) ends in under two minutes, so the chain's sets the time: 3172 s for its rows and 426 s for its faults. The benches are bound by CPU, about 430 CPU-minutes in all. The time of each bench, read from the file times of its run folders (CPU-minutes over all runs, and the longest run):
 
-We looked for a cheaper transient. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank), so even today's 1 ps step reads about 3 degrees low. A state of 0.7 ns instead of 0.85 ns moved no figure by more than 0.06 degrees at tt but saves only about 13 %, because the operating point and the LO start-up dominate, and it was not applied.
+| Bench | Runs | CPU-minutes | Longest run (min) |
+|---|---|---|---|
+| irr (30 of them mismatch samples) | 39 | 120.3 | 4.1 |
+| range | 18 | 86.4 | 7.3 |
+| stress | 3 | 54.0 | 19.2 |
+| settle | 3 | 40.6 | 14.3 |
+| codes | 3 | 38.7 | 14.9 |
+| rotate | 3 | 22.8 | 8.2 |
+| irr_drive | 3 | 20.0 | 8.8 |
+| model (its block runs, fit and the chain at 32 codes, four ngspice runs at a time) | 1 | about 36 (user time of a run by hand; 11.7 wall here) | 11.7 |
+| quiet | 3 | 3.8 | 1.4 |
+| flow | 1 | 1.5 | 1.5 |
+| power, logic | 1 each | under 0.5 | |
+
+The extracted core roughly doubles the cost of a chain state against the schematic core (about 30 to 35 s for a 0.85 ns state on one thread under full load). We looked for a cheaper transient. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank), so even today's 1 ps step reads about 3 degrees low. A state of 0.7 ns instead of 0.85 ns moved no figure by more than 0.06 degrees at tt but saves only about 13 %, because the operating point and the LO start-up dominate, and it was not applied.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | One SPICE subcircuit a file: the six blocks, the quadrant decoder, biops_core, biops and the coil model |
+| model/ | phase_model, the real-number SystemVerilog model, and its typical parameters (generated by `make model-params`) |
+| logic/ | phase_control, the serial phase-word logic |
+| flow/ | The OpenROAD flow configuration, constraints and the script that prints slack and violations |
 | layout/ | The core's klayout.db script and the generator of its PNG |
 | benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks) and measure.py, the measurement module every post script calls |
-| benches/blocks/ | Block testbenches and configurations run by hand while designing |
+| benches/model/ | The model bench: its deck fragments, the phase-map testbench and model.py, which runs, fits, evaluates and compares |
+| benches/logic/ | The self-checking logic bench and the Icarus reset test, run by benches/logic.py |
+| benches/blocks/ | Block testbenches and configurations run by hand (range with layout loads, noise) |
 | signoff/ | The locked limits, biops.toml, biops_core.toml and the pending list |
 | crossings/ | The configuration that adds the crossing corners for `make crossings` |
 | tests/ | Tests of the measurement module and the report generators, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | Generators: the stress deck, the tank report, the mismatch record and the crossings table |
-| doc/ | Design review, failures, attempts, crossings, the tank measurement and the layout picture |
+| tools/ | Generators: the stress deck, the tank report, the mismatch record, the crossings table and the datasheet's plots |
+| doc/ | The datasheet with its plots, design review, failures, attempts, crossings, the mismatch record, the tank measurement and the layout picture |
