@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Fixed string ends lose the top-code drive at high supply (ss, -20 C, 1.575 V).
      - Blocks phase_range at the crossings
      - String ends follow vcc (vcc + 0.25 V and vcc + 1.0 V) in every bench.
-     - range at every corner; the crossings are not run yet (pending)
+     - range at every corner; ss_cold_high in `make crossings` (95.3 degrees at 26.5 GHz, doc/crossings.rst)
    * - 5
      - Power-up in the wrong order overstresses the cascodes, and string ends before vddh forward-bias the tree's PMOS wells.
      - Device overstress
@@ -73,7 +73,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The stress bench ramps both references on their own, and the wells sit on the higher of vcc and vrefh. The case holds: the first-cut interlock waits only for vcc and the bench shows 1.396 V gate to drain with a reference at 0 V. The root switch must also open on a missing reference (pending).
      - stress: vrefl and vrefh ramp as independent supplies in all 24 orders
 
-The reviewers also noted three gaps without a failing case. The LO-removed run is now the quiet bench, a row of our own configuration. Floating digital pins and a 20 % error in ibias are not simulated yet.
+The reviewers also noted three gaps without a failing case. The LO-removed run is now the quiet bench, a row of our own configuration. A 20 % error in ibias is a case of `make crossings`, where the range at 29.5 GHz holds at 93.3 degrees with ibias at 80 uA (doc/crossings.rst). Floating digital pins are not simulated: phase_control drives every pin from reset on, and its reset test shows no unknown output.
 
 Repairs after the review of the first-cut chain
 -----------------------------------------------
@@ -91,10 +91,10 @@ Each finding of the review above, and each repair asked for with it, is closed o
      - `git ls-files` lists no run folder
    * - 11: offsets stack through the DC-coupled limiters, selector and phase-shifter pair
      - AC coupling with cap_cmim and a replica bias through rppd at the phase-shifter bases and at the selector inputs. The limiters carry only about 100 mVpp at 200 mVpp drive, so their offset had to be blocked before the selector too (doc/failures.rst).
-     - irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz; `make mismatch` for 100 samples at 28 GHz, which has not been run to completion (signoff/pending)
+     - irr_mismatch, 10 samples at 24.25, 27 and 29.5 GHz; `make mismatch` for 100 samples at 28 GHz: 30.1 dB at worst, every sample above 30 dB (doc/mismatch.rst)
    * - 12: no room for layout capacitance
      - Phase-shifter tail from 3.5 to 4 mA, taken from the output buffer, and larger base coupling and bias resistors. The search is in doc/attempts/phase_range.rst.
-     - Scratch runs of the range deck with 16 fF per tank node and 8 fF per cascode source (doc/attempts/phase_range.rst; `make range-loaded` repeats them on the whole range bench, and was not run on the final netlists), then phase_range on the extracted core
+     - Scratch runs of the range deck with 16 fF per tank node and 8 fF per cascode source (doc/attempts/phase_range.rst; `make range-loaded` repeats them on the whole range bench and, on the committed netlists, gives at least 93.1 degrees at ss_cold and 29.5 GHz), then phase_range on the extracted core
    * - 13: output-buffer bases and collectors both at vcc
      - AC coupling puts the output-buffer bases at vcc - 0.25 V, and the phase-shifter bases moved to vcc - 0.25 V too. The stress bench now runs mid codes 11, 15 and 29 at their own resonances and probes every base.
      - npn_bc_forward, a row of our own (at most 0.4 V, every corner)
