@@ -21,35 +21,35 @@ def case(name):
 # known answers
 
 def test_bench_pass():
-    assert logic_bench.parse_bench(case("logic_bench_pass.log")) == 0
+    assert logic_bench.parse_bench(case("logic_bench_pass_output.txt")) == 0
 
 
 def test_bench_failures_counted():
-    assert logic_bench.parse_bench(case("logic_bench_failures.log")) == 3
+    assert logic_bench.parse_bench(case("logic_bench_failures_output.txt")) == 3
 
 
 def test_reset_pass():
-    assert logic_bench.parse_reset(case("logic_reset_pass.log")) == (0, 0)
+    assert logic_bench.parse_reset(case("logic_reset_pass_output.txt")) == (0, 0)
 
 
 def test_reset_unknowns_and_wrong_bits_apart():
-    assert logic_bench.parse_reset(case("logic_reset_unknowns.log")) == (8, 8)
+    assert logic_bench.parse_reset(case("logic_reset_unknowns_output.txt")) == (8, 8)
 
 
 # garbled or missing output
 
 @pytest.mark.parametrize("name", [
-    "logic_bench_garbled.log",
-    "logic_bench_truncated.log",
-    "logic_bench_miscount.log",
-    "logic_bench_fatal.log",
+    "logic_bench_garbled_output.txt",
+    "logic_bench_truncated_output.txt",
+    "logic_bench_miscount_output.txt",
+    "logic_bench_fatal_output.txt",
 ])
 def test_bench_bad_output_fails(name):
     with pytest.raises(LogicError):
         logic_bench.parse_bench(case(name))
 
 
-@pytest.mark.parametrize("name", ["logic_reset_garbled.log", "logic_reset_silent_fail.log"])
+@pytest.mark.parametrize("name", ["logic_reset_garbled_output.txt", "logic_reset_silent_fail_output.txt"])
 def test_reset_bad_output_fails(name):
     with pytest.raises(LogicError):
         logic_bench.parse_reset(case(name))
@@ -63,7 +63,7 @@ def test_empty_output_fails():
 
 
 def test_two_summaries_fail():
-    text = case("logic_bench_pass.log")
+    text = case("logic_bench_pass_output.txt")
     with pytest.raises(LogicError):
         logic_bench.parse_bench(text + text)
 
@@ -79,7 +79,7 @@ def test_bench_that_checked_nothing_fails():
 def test_missing_model_file_fails(tmp_path, monkeypatch, capsys, missing):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     arguments = ["--model", str(ROOT / "model" / "phase_model.sv"),
-                 "--params", str(CASES / "logic_bench_pass.log")]
+                 "--params", str(CASES / "logic_bench_pass_output.txt")]
     arguments[arguments.index(missing) + 1] = str(tmp_path / "absent")
     assert logic_bench.main(arguments) != 0
     output = capsys.readouterr()

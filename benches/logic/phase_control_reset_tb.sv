@@ -46,6 +46,14 @@ module phase_control_reset_tb;
     #1 check_reset_state();
   endtask
 
+  // reset asserted from a loaded word while sdi and update are unknown
+  task automatic reset_with_unknown_inputs();
+    sdi = 1'bx;
+    update = 1'bx;
+    #2 rst_n = 1'b0;
+    #1 check_reset_state();
+  endtask
+
   // a word of ones in both registers, so the next reset has something to clear
   task automatic load_ones();
     logic [7:0] outputs;
@@ -91,28 +99,19 @@ module phase_control_reset_tb;
 
     scenario = "reset from a loaded word, clock stopped low";
     load_ones();
-    sdi = 1'bx;
-    update = 1'bx;
-    #2 rst_n = 1'b0;
-    #1 check_reset_state();
+    reset_with_unknown_inputs();
     drive_inputs(1'b1, 1'b1);
 
     scenario = "reset from a loaded word, clock stopped high";
     load_ones();
     #5 clk = 1'b1;
-    sdi = 1'bx;
-    update = 1'bx;
-    #2 rst_n = 1'b0;
-    #1 check_reset_state();
+    reset_with_unknown_inputs();
     #2 clk = 1'b0;
     check_reset_state();
 
     scenario = "reset from a loaded word, clock running";
     load_ones();
-    sdi = 1'bx;
-    update = 1'bx;
-    #2 rst_n = 1'b0;
-    #1 check_reset_state();
+    reset_with_unknown_inputs();
     clock_cycles(3);
     drive_inputs(1'b1, 1'b0);
     clock_cycles(3);
