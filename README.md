@@ -43,7 +43,7 @@ The figures below come from the whole sign-off run of commit 93550d9 (later comm
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
 
-Outside CI, 100 mismatch samples of image rejection at tt and 28 GHz give 30.1 dB at worst (`make mismatch`, doc/mismatch.rst), and every crossing of the specification's ranges holds the rows it was run against (`make crossings` on these netlists, doc/crossings.rst). The stress bench also prints npn_min_vce_v, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float (doc/failures.rst). It is not a row and stands in signoff/pending. So do the stretch row phase_range_band, which is met only from 25.75 GHz, and the CI time, which is twice its aim.
+Outside CI, 100 mismatch samples of image rejection at tt and 28 GHz give 30.1 dB at worst (`make mismatch`, doc/mismatch.rst), and every crossing of the specification's ranges holds the rows it was run against (`make crossings` on these netlists, doc/crossings.rst). The stress bench also prints npn_min_vce_v, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float (doc/failures.rst). It is not a row and stands in signoff/pending. So do the stretch row phase_range_band, which holds 90 degrees only at 25.75 GHz and only at tt and ff_hot (68.1 degrees at worst), and the CI time, which is twice its aim.
 
 Only a last line of `SIGNOFF PASS` is signed off. In the run above both configurations ended in `SIGNOFF PASS`: every row met, the three planted faults of the chain (q_crossed, code_bits_crossed, phase_word_order) and the layout fault of the core (cascode_gate_open) caught.
 
