@@ -87,7 +87,7 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 93550d9 in a fresh clone with an empty HOME took 3625 s on this machine's 8 cores. Its first 12 minutes shared the machine with the end of a `make curves` run. That is twice the 30 minutes we aim at. `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction, core_range at three corners and its layout fault) ends in under two minutes, so the chain's sets the time: 3172 s for its rows and 426 s for its faults. The benches are bound by CPU, about 430 CPU-minutes in all. The time of each bench, read from the file times of its run folders (CPU-minutes over all runs, and the longest run):
+The whole `.ci/run` of commit 93550d9 in a fresh clone with an empty HOME took 3625 s on this machine's 8 cores. Its first 12 minutes shared the machine with the end of a `make curves` run. A second whole run, of commit 3793b27 (test inputs renamed, the reset test's steps merged, pending list extended), took 3824 s on an idle machine, ended in `SIGNOFF PASS` for both configurations and printed every figure exactly as the first. That is twice the 30 minutes we aim at. `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction, core_range at three corners and its layout fault) ends in under two minutes, so the chain's sets the time: 3172 s for its rows and 426 s for its faults. The benches are bound by CPU, about 430 CPU-minutes in all. The time of each bench, read from the file times of its run folders (CPU-minutes over all runs, and the longest run):
 
 | Bench | Runs | CPU-minutes | Longest run (min) |
 |---|---|---|---|
