@@ -14,7 +14,8 @@ export KLAYOUT_PATH
 
 .PHONY: all test unit signoff layout layout-png tank stress-deck range-loaded mismatch crossings model-params curves noise clean
 
-all:
+# the chain configuration simulates the drawn core, so a fresh clone draws it first
+all: layout
 	signoff sim signoff/biops.toml rotate --corner tt
 
 test: unit layout signoff
@@ -89,19 +90,46 @@ mismatch:
 	$(PYTHON) tools/mismatch_report.py build/mismatch doc/mismatch.rst
 
 # the specification's ranges pulled apart, once outside CI
+# CROSSINGS_OUT and CROSSING_FLAGS (for example --schematic) send a rerun elsewhere or onto the schematic core.
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,tt_rc_wcs,tt_rc_bcs
-CROSSING = signoff sim crossings/crossings.toml -j $(SIM_JOBS)
+CROSSINGS_OUT ?= build/crossings
+CROSSING_FLAGS ?=
+CROSSING = signoff sim crossings/crossings.toml -j $(SIM_JOBS) $(CROSSING_FLAGS)
+
+# string ends and vcc against each other in mV, the tank coils in pH and Q
+REF_OFFSETS := -25,-10,0,10,25
+VCC_OFFSETS := -10,0,10
+TANK_L := 190,210
+TANK_Q := 8,12
 crossings:
-	@mkdir -p build/crossings
-	$(CROSSING) range --corner $(CROSSING_CORNERS) --at flo_ghz=26.5,29.5 --out build/crossings/range \
-	  | tee build/crossings/range.log
-	$(CROSSING) irr --corner $(CROSSING_CORNERS) --at flo_ghz=29.5 --samples 0 --out build/crossings/irr | tee build/crossings/irr.log
-	$(CROSSING) rotate --corner $(CROSSING_CORNERS) --out build/crossings/rotate | tee build/crossings/rotate.log
-	$(CROSSING) range rotate --corner tt --at ibias_ua=80,120 --at flo_ghz=29.5 --out build/crossings/ibias \
-	  | tee build/crossings/ibias.log
-	$(CROSSING) settle --corner ss_cold --at vhigh=1.08 --at vddh=3.135,3.465 --out build/crossings/pins \
-	  | tee build/crossings/pins.log
-	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings_table.rst
+	@mkdir -p $(CROSSINGS_OUT)
+	$(CROSSING) range --corner $(CROSSING_CORNERS) --at flo_ghz=26.5,29.5 --out $(CROSSINGS_OUT)/range \
+	  | tee $(CROSSINGS_OUT)/range.log
+	$(CROSSING) irr --corner $(CROSSING_CORNERS) --at flo_ghz=29.5 --samples 0 --out $(CROSSINGS_OUT)/irr \
+	  | tee $(CROSSINGS_OUT)/irr.log
+	$(CROSSING) rotate --corner $(CROSSING_CORNERS) --out $(CROSSINGS_OUT)/rotate | tee $(CROSSINGS_OUT)/rotate.log
+	$(CROSSING) range rotate --corner tt --at ibias_ua=80,120 --at flo_ghz=29.5 --out $(CROSSINGS_OUT)/ibias \
+	  | tee $(CROSSINGS_OUT)/ibias.log
+	$(CROSSING) settle --corner ss_cold --at vhigh=1.08 --at vddh=3.135,3.465 --out $(CROSSINGS_OUT)/pins \
+	  | tee $(CROSSINGS_OUT)/pins.log
+	$(CROSSING) range --corner tt --at ref_offset_mv=$(REF_OFFSETS) --at flo_ghz=26.5,29.5 --out $(CROSSINGS_OUT)/ends \
+	  | tee $(CROSSINGS_OUT)/ends.log
+	$(CROSSING) codes --corner tt --at ref_offset_mv=-25,25 --out $(CROSSINGS_OUT)/ends_codes | tee $(CROSSINGS_OUT)/ends_codes.log
+	$(CROSSING) stress --corner ff_hot --at ref_offset_mv=25 --out $(CROSSINGS_OUT)/ends_stress \
+	  | tee $(CROSSINGS_OUT)/ends_stress.log
+	$(CROSSING) midcode --corner tt --at ref_offset_mv=$(REF_OFFSETS) --out $(CROSSINGS_OUT)/ends_midcode \
+	  | tee $(CROSSINGS_OUT)/ends_midcode.log
+	$(CROSSING) midcode --corner tt --at vcc_offset_mv=$(VCC_OFFSETS) --out $(CROSSINGS_OUT)/vcc_midcode \
+	  | tee $(CROSSINGS_OUT)/vcc_midcode.log
+	$(CROSSING) range --corner $(subst $(space),$(comma),$(CORNERS)) --at tank_l_ph=$(TANK_L) --at flo_ghz=26.5,29.5 \
+	  --out $(CROSSINGS_OUT)/coil_l | tee $(CROSSINGS_OUT)/coil_l.log
+	$(CROSSING) stress --corner ff_hot --at tank_l_ph=$(TANK_L) --out $(CROSSINGS_OUT)/coil_l_stress \
+	  | tee $(CROSSINGS_OUT)/coil_l_stress.log
+	$(CROSSING) range --corner $(subst $(space),$(comma),$(CORNERS)) --at tank_q=$(TANK_Q) --at flo_ghz=26.5,29.5 \
+	  --out $(CROSSINGS_OUT)/coil_q | tee $(CROSSINGS_OUT)/coil_q.log
+	$(CROSSING) stress --corner ff_hot --at tank_q=$(TANK_Q) --out $(CROSSINGS_OUT)/coil_q_stress \
+	  | tee $(CROSSINGS_OUT)/coil_q_stress.log
+	$(PYTHON) tools/crossings_report.py $(CROSSINGS_OUT) doc/crossings_table.rst
 
 clean:
 	rm -rf build

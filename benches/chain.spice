@@ -7,6 +7,10 @@
 
 * pin levels, moved only by the crossings runs
 .param vhigh=1.2 ibias_ua=100
+
+* string ends and vcc pulled apart, and the tank coils, also moved only by the crossings runs
+.param ref_offset_mv=0 vcc_offset_mv=0 tank_l_ph=200 tank_q=10
+.param vcc_level={vdd+vcc_offset_mv*1e-3} refl_level={vdd+0.25+ref_offset_mv*1e-3} refh_level={vdd+1.0+ref_offset_mv*1e-3}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 .param qbit0={quad-2*floor(quad/2)} qbit1={floor(quad/2)-2*floor(quad/4)}
@@ -21,7 +25,7 @@
 .param from_vcc=1 from_vddh=1 from_refl=1 from_refh=1
 
 * supplies
-Vcc vcc 0 pwl(0 {vdd*from_vcc} {up_vcc} {vdd*from_vcc} {up_vcc+ramp} {vdd})
+Vcc vcc 0 pwl(0 {vcc_level*from_vcc} {up_vcc} {vcc_level*from_vcc} {up_vcc+ramp} {vcc_level})
 Vddh vddh 0 pwl(0 {vddh*from_vddh} {up_vddh} {vddh*from_vddh} {up_vddh+ramp} {vddh})
 
 * LO from 2 x 50 ohm, drive is the differential Vpp at matched pins
@@ -33,9 +37,9 @@ Rlo_n lo_src_n lo_n 50
 * bias current and string ends
 Ibias 0 ibias {ibias_ua*1u}
 Rbias ibias 0 1meg
-Vrefl refl_src 0 pwl(0 {(vdd+0.25)*from_refl} {up_refl} {(vdd+0.25)*from_refl} {up_refl+ramp} {vdd+0.25})
+Vrefl refl_src 0 pwl(0 {refl_level*from_refl} {up_refl} {refl_level*from_refl} {up_refl+ramp} {refl_level})
 Rrefl refl_src vrefl 100
-Vrefh refh_src 0 pwl(0 {(vdd+1.0)*from_refh} {up_refh} {(vdd+1.0)*from_refh} {up_refh+ramp} {vdd+1.0})
+Vrefh refh_src 0 pwl(0 {refh_level*from_refh} {up_refh} {refh_level*from_refh} {up_refh+ramp} {refh_level})
 Rrefh refh_src vrefh 100
 
 * code pins, 1.2 V CMOS with 50 ps edges through 200 ohm
@@ -51,6 +55,6 @@ Vcode4 code4_src 0 pwl(0 {vhigh*bit4} {step_at} {vhigh*bit4} {step_at+50p} {vhig
 Rcode4 code4_src code4 200
 
 * chain and mixer load
-xdut vcc vddh 0 lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n biops
+xdut vcc vddh 0 lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n biops tank_l={tank_l_ph*1e-12} tank_q={tank_q}
 Cload_p out_p 0 70f
 Cload_n out_n 0 70f

@@ -1,5 +1,5 @@
 * BIOPS: LO quadrature generator and phase rotator
-.subckt biops vcc vddh gnd lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n
+.subckt biops vcc vddh gnd lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n tank_l=200p tank_q=10
 
 * bias reference, 100 uA into the pin sets the tail gate line
 * 10u/0.5u: unit of every tail, 10 um of width per 100 uA
@@ -15,8 +15,8 @@ xcore vcc gnd ibias sel_p sel_n vtune tank_p tank_n out_p out_n biops_core
 xdac vcc vddh gnd vrefl vrefh code0 code1 code2 code3 code4 vtune phase_dac
 
 * coils, outside the drawn core
-xtank_p vcc tank_p coil
-xtank_n vcc tank_n coil
+xtank_p vcc tank_p coil l={tank_l} q={tank_q}
+xtank_n vcc tank_n coil l={tank_l} q={tank_q}
 xload_p vcc out_p coil
 xload_n vcc out_n coil
 .ends biops

@@ -55,6 +55,16 @@ XMS1 emit1 en1 mid1 gnd sg13_hv_nmos w=160u l=0.45u ng=16
 XMS2 emit2 en2 mid2 gnd sg13_hv_nmos w=160u l=0.45u ng=16
 XMS3 emit3 en3 mid3 gnd sg13_hv_nmos w=160u l=0.45u ng=16
 
+* emitter bleeds
+* An off pair's emitter floats, charges to the LO peaks and rose above the collector at
+* ss_cold (Vce -0.145 V). 0.15u/0.5u on vbn sinks about 1.4 uA (0.7 uA at ss_cold) and holds
+* it a Vbe under the bases. The off pairs then leak about -60 dB of the signal: the two
+* adjacent ones cancel and the opposite one lowers every quadrant's swing alike.
+XMB0 emit0 vbn gnd gnd sg13_lv_nmos w=0.15u l=0.5u
+XMB1 emit1 vbn gnd gnd sg13_lv_nmos w=0.15u l=0.5u
+XMB2 emit2 vbn gnd gnd sg13_lv_nmos w=0.15u l=0.5u
+XMB3 emit3 vbn gnd gnd sg13_lv_nmos w=0.15u l=0.5u
+
 * estimated wire loads
 cwire_out_p out_p gnd 8f
 cwire_out_n out_n gnd 8f

@@ -95,7 +95,7 @@ The output buffer's bases sat on the tank at vcc with their collectors at vcc, s
 npn13G2 below zero Vce in the selector's off pairs
 --------------------------------------------------
 
-The stress bench reads npn_min_vce_v of -0.145 V at ss_cold (code 31, 20 GHz). The devices are the quadrant selector's off pairs (XQ1N, XQ3P, XQ3N). Their tail switches are open, so their emitters float near the base level (about 1.16 V) while the shared load at vcc - 0.2 V swings below them. No current flows, so the junction sees no stress, but the model is used outside its fitted range. A bleed of about 1 uA on each switched emitter would hold the off pairs a junction drop below their bases. This is open and listed.
+The stress bench reads npn_min_vce_v of -0.145 V at ss_cold (code 31, 20 GHz). The devices are the quadrant selector's off pairs (XQ1N, XQ3P, XQ3N). Their tail switches are open, so their emitters float near the base level (about 1.16 V) while the shared load at vcc - 0.2 V swings below them. No current flows, so the junction sees no stress, but the model is used outside its fitted range. Fix: a 0.15u/0.5u sg13_lv NMOS on vbn bleeds each switched emitter to gnd (1.4 uA at tt, 0.7 uA at ss_cold). The stress bench at ss_cold now reads npn_min_vce_v of +0.528 V, on the input buffer, and +0.532 V on the selector. Image rejection at tt and 27 GHz moved from 61.43 to 61.54 dB.
 
 Level shifters stuck at the 1.08 V minimum high
 -----------------------------------------------
@@ -111,3 +111,47 @@ Model off the chain where vtune sees the DAC
 --------------------------------------------
 
 The first fit fed the core's vtune from the tap voltage through 1.5 kohm alone, as the core range bench does, and took the tank from every fourth code. Against the extracted chain at 28 GHz (tt) the model was within 2.35 degrees, most of it at codes 17 to 21, where the buffer's lag had been taken as a function of frequency alone although it moves with the tank's level. With the buffer's share fitted at each grid point instead, code 31 came out 2.6 degrees off (a refit of the same runs). The DAC's output is 2.6 to 5.1 kohm with about 240 fF on it (the bypass cap_cmim and wiring), and that capacitance, not the resistance, holds vtune against the LO current through the cascode gates. With each code's output resistance and capacitance in the core runs the worst error moved to codes 1 and 2 (2.50 degrees), because the string taps bend at both ends (code 0 to 1 is a 130 mV step, code 30 to 31 a 190 mV step) and the grid skipped them. Fix: the model bench reads each code's tap, output resistance and output capacitance from the DAC alone (an operating point and two small-signal points), the core runs see that source, and the grid includes codes 1, 2 and 30. The largest error fell to 1.09 degrees (model bench, tt).
+
+One cut a level on every path of the drawn core
+-----------------------------------------------
+
+The first drawing climbed from each cascode's drain bar to the tank pin through one Via1, Via2,
+Via3, Via4, TopVia1 and TopVia2 cut, about 39 ohm in series with a tank whose reactance is 25
+to 57 ohm, and the output, emitter and supply paths did the same. Capacitance-only extraction
+cannot see cut resistance, so every row passed. With parasitics "rc" the core alone gave -0.5
+degrees of range at tt and 28 GHz instead of 132.2, and the chain covered none of the phase
+circle. Fix: cut arrays and wide straps on every path that carries current, and resistance
+extracted in both configurations (layout/wiring.rst). The planted fault tank_single_cut keeps the
+old tank stack on one side and is caught by core_range.
+
+The cascode gates of the two sides were not one node
+----------------------------------------------------
+
+With cut arrays everywhere, the chain still lost about 18 degrees of range to resistance at tt
+and 28 GHz (83.5 against 102.2 for the same GDS with capacitance only). Zeroing the resistors of
+one net at a time in a scratch copy of the extracted netlist showed that vtune cost 5.5 degrees
+although its resistance was only a few ohm. The drain swings of the two cascodes are in
+opposite phase, so the current they push through Cgd into the gates flows from one side's gates
+to the other's. The 3.3 ohm between the two gate groups let a differential gate swing build up.
+A decoupling capacitor at each side did nothing, since even 0.25 pF is about 23 ohm at 28 GHz.
+Fix: the Metal1 gate bar climbs through cut arrays between the collector straps into a Metal3 and
+Metal4 bus, which brought the resistance between the two groups to 1.6 ohm and the range up
+by 2.2 degrees.
+
+Substrate resistance under the cascodes
+---------------------------------------
+
+The same net-by-net search put 7.4 degrees on gnd. Most of it was the substrate: Magic reads it
+as a resistive sheet, and the cascode fingers far from the ties beside them saw up to 300 ohm to
+gnd. Their drain junctions make up much of the tank capacitance, so that resistance sat in series
+with the tank. Fix: a substrate tie along the drain side of both cascodes, joined to the ties
+beside them. Every finger now sees less than 20 ohm, and the range rose by 6 degrees.
+
+Most of every operating point was wasted
+----------------------------------------
+
+The plain Newton start of each operating point meets NaN in the HBT self-heating and always
+uses all of its 1000 iterations before gmin stepping starts, which then stalls at 500 iterations
+a step. At tt one state of 0.85 ns spent 5772 iterations on its operating point. Fix: noopiter
+and itl2=100 for every simulation, which gives the same node voltages within 1e-11 V in 1172
+iterations and halves the time of a state.

@@ -55,7 +55,7 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 M1, M2, M3, M4, M5, TM1, TM2 = 1, 2, 3, 4, 5, 6, 7
 
-# cut size, pad enclosure below and above, least pad
+# single cuts: size, pad enclosure below and above, least pad
 CUT_RULES = {
     1: (0.19, 0.1, 0.1, 0.4),
     2: (0.19, 0.1, 0.1, 0.4),
@@ -65,6 +65,22 @@ CUT_RULES = {
     6: (0.9, 0.5, 0.55, 2.0),
 }
 
+# cut arrays: size, space, enclosure by the plates below and above. Via1 to Via4 take the
+# wider space of large arrays everywhere, so no array needs counting.
+ARRAY_RULES = {
+    1: (0.19, 0.29, 0.05, 0.05),
+    2: (0.19, 0.29, 0.05, 0.05),
+    3: (0.19, 0.29, 0.05, 0.05),
+    4: (0.19, 0.29, 0.05, 0.05),
+    5: (0.42, 0.42, 0.1, 0.42),
+    6: (0.9, 1.06, 0.5, 0.5),
+}
+GRID = 0.005
+CUT_NAMES = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def nmos_width(size):
@@ -79,16 +95,20 @@ def finger(size):
 NPN_PITCH = 7.1
 NPN_INNER = 3.55
 NPN_HALF = 3.35
-CASCODE_GAP = 0.73
-X_VTUNE = 0.35
-X_VBN = -0.35
+CASCODE_GAP = 0.85
+X_VTUNE = 0.45
+X_VBN = -0.45
+LINE_WIDTH = 0.5
+BASE_DROP = 0.86
 
 X_PTAP = max(NPN_INNER + (SHIFT["XQ1 XQ2"]["Nx"] - 1) * NPN_PITCH + NPN_HALF,
              NPN_INNER + (BUFFER["XQ1 XQ2"]["Nx"] - 1) * NPN_PITCH + NPN_HALF,
              CASCODE_GAP + nmos_width(SHIFT["XMC1 XMC2"])) + 0.5
+# gnd rails 1.6 um wide on Metal3, clear of the tails' drain plates
+GND_WIDTH = 1.6
+GND_STRAP_Y = -4.6
 X_GND = max(X_PTAP + 2.1,
-            nmos_width(SHIFT["XMT"]) / 2 + nmos_width(SHIFT["XMrep"]) - 1.15,
-            nmos_width(BUFFER["XMT"]) / 2 + nmos_width(BUFFER["XMrep"]) - 1.15)
+            nmos_width(SHIFT["XMT"]) / 2 + nmos_width(SHIFT["XMrep"]) - 1.15) + 0.7
 X_RB = X_GND + 1.4
 X_REPLICA = X_GND + 2.9
 X_RISER_SHIFT = X_GND + 4.4
@@ -99,7 +119,7 @@ X_EDGE = X_GND + 7.4
 Y_SHIFT_TAIL = SHIFT["XCC1 XCC2"]["l"] + 3.1
 Y_SHIFT_PAIR = Y_SHIFT_TAIL + finger(SHIFT["XMT"]) + 4.5
 Y_CASCODE = Y_SHIFT_PAIR + 4.8
-Y_BUFFER_CAP = Y_CASCODE + finger(SHIFT["XMC1 XMC2"]) + 1.7
+Y_BUFFER_CAP = Y_CASCODE + finger(SHIFT["XMC1 XMC2"]) + 2.2
 Y_BUFFER_TAIL = Y_BUFFER_CAP + BUFFER["XCC1 XCC2"]["l"] + 2.0
 Y_BUFFER_PAIR = Y_BUFFER_TAIL + finger(BUFFER["XMT"]) + 4.5
 
@@ -142,6 +162,31 @@ class Core:
                     half = max(half, 0.82)
                 self.metal(pad_level, x - half, y - half, x + half, y + half)
 
+    def array(self, low, high, x1, y1, x2, y2):
+        """Plates on every metal from low to high over the box, and each via level between them
+        filled with cuts; returns the cut count of each level."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        for level in range(low, high + 1):
+            self.metal(level, x1, y1, x2, y2)
+        counts = {}
+        for level in range(low, high):
+            size, space, below, above = ARRAY_RULES[level]
+            enclosure = max(below, above)
+            pitch = size + space
+            columns = int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-6)
+            rows = int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-6)
+            if columns < 1 or rows < 1:
+                raise ValueError(f"no cut of level {level} fits in {x2 - x1:.2f} x {y2 - y1:.2f} um")
+            x0 = snap((x1 + x2) / 2 - (columns * pitch - space) / 2)
+            y0 = snap((y1 + y2) / 2 - (rows * pitch - space) / 2)
+            for i in range(columns):
+                for j in range(rows):
+                    cx, cy = x0 + i * pitch, y0 + j * pitch
+                    self.box(CUT[level], cx, cy, cx + size, cy + size)
+            counts[level] = columns * rows
+        return counts
+
     def pcell(self, name, x, y, **parameters):
         cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
@@ -152,12 +197,14 @@ class Core:
 
     # Devices
 
-    def nmos(self, x, y, size):
+    def nmos(self, x, y, size, source_rows=1, drain_rows=0):
         """Multi-finger NMOS with lower-left Activ corner at (x, y).
 
         Gates join in a poly bar below the fingers, sources (even strips) in a Metal2 bar over
-        the lower finger ends, drains (odd strips) in a Metal1 bar above. Returns the strip
-        centres and the y of the gate, source and drain bars.
+        the lower finger ends, drains (odd strips) in Metal1 and Metal2 bars above. With
+        drain_rows, each drain strip also climbs to Metal2 through a column of that many Via1
+        cuts from the top down. Returns the strip centres, the y of the gate, source and drain
+        bars and the box that the drain strips cover on Metal2.
         """
         fingers = int(size["ng"])
         length = size["l"]
@@ -176,18 +223,82 @@ class Core:
         self.metal(M1, first_gate - 0.12, y - 0.51, last_gate + 0.12, y - 0.25)
 
         # sources on Metal2
+        source_top = y + 0.34 + (source_rows - 1) * 0.48
         for centre in strips[0::2]:
-            self.box(CUT[1], centre - 0.095, y + 0.1, centre + 0.095, y + 0.29)
-            self.metal(M1, centre - 0.105, y + 0.05, centre + 0.105, y + 0.34)
-        self.metal(M2, strips[0] - 0.15, y + 0.05, strips[-1 if fingers % 2 == 0 else -2] + 0.15, y + 0.34)
+            for row in range(source_rows):
+                cy = y + 0.195 + row * 0.48
+                self.box(CUT[1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+            self.metal(M1, centre - 0.125, y + 0.05, centre + 0.125, source_top)
+        self.metal(M2, strips[0] - 0.15, y + 0.05, strips[-1 if fingers % 2 == 0 else -2] + 0.15, source_top)
 
-        # drains on Metal1
+        # drains on Metal1, and on Metal2 through cut columns
         top = y + finger_w
-        for centre in strips[1::2]:
+        drains = strips[1::2]
+        for centre in drains:
             self.metal(M1, centre - 0.08, top, centre + 0.08, top + 0.65)
-        self.metal(M1, strips[1] - 0.08, top + 0.25, strips[-1 if fingers % 2 else -2] + 0.08, top + 0.65)
-        return {"strips": strips, "gate_y": y - 0.38, "source_y": y + 0.195, "drain_y": top + 0.45,
+        self.metal(M1, drains[0] - 0.08, top + 0.25, drains[-1] + 0.08, top + 0.65)
+        drain_box = None
+        if drain_rows:
+            lowest = top + 0.45 - (drain_rows - 1) * 0.48
+            if lowest - 0.145 < source_top + 0.21:
+                raise ValueError("the drain cut columns reach the source bar")
+            for centre in drains:
+                for row in range(drain_rows):
+                    cy = top + 0.45 - row * 0.48
+                    self.box(CUT[1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+                self.metal(M1, centre - 0.125, lowest - 0.145, centre + 0.125, top + 0.65)
+                self.metal(M2, centre - 0.125, lowest - 0.145, centre + 0.125, top + 0.65)
+            self.metal(M2, drains[0] - 0.125, top + 0.25, drains[-1] + 0.125, top + 0.65)
+            drain_box = (drains[0] - 0.125, lowest - 0.145, drains[-1] + 0.125, top + 0.65)
+        return {"strips": strips, "gate_y": y - 0.38, "source_y": (y + 0.05 + source_top) / 2,
+                "source_top": source_top, "drain_y": top + 0.45, "drain_box": drain_box,
+                "drain_rows": drain_rows, "top": top,
                 "left": x, "right": x + fingers * pitch + 0.3}
+
+    def drain_stack(self, device):
+        """Each drain strip climbs on its own cut column to Metal5, then through a column of
+        TopVia1 cuts into a TopMetal1 plate over the device; returns the plate and the cut counts.
+        Strips rather than plates on Metal3 to Metal5 keep the drain off the source strips."""
+        x1, y1, x2, y2 = device["drain_box"]
+        counts = {level: 0 for level in range(1, 6)}
+        counts[1] = len(device["strips"][1::2]) * device["drain_rows"]
+        for centre in device["strips"][1::2]:
+            for row in range(device["drain_rows"]):
+                cy = device["top"] + 0.45 - row * 0.48
+                for level in (2, 3, 4):
+                    self.box(CUT[level], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+                    counts[level] += 1
+            for level in (M3, M4):
+                self.metal(level, centre - 0.125, y1, centre + 0.125, y2)
+            self.metal(M5, centre - 0.31, y1, centre + 0.31, y2)
+            size, space, below, above = ARRAY_RULES[5]
+            rows = int((y2 - y1 - 2 * above + space) / (size + space) + 1e-6)
+            y0 = snap((y1 + y2) / 2 - (rows * (size + space) - space) / 2)
+            for row in range(rows):
+                cy = y0 + row * (size + space)
+                self.box(CUT[5], centre - size / 2, cy, centre + size / 2, cy + size)
+                counts[5] += 1
+        self.metal(TM1, x1 - 0.55, y1, x2 + 0.55, y2)
+        return counts
+
+    def drain_plate(self, device, keep_out=None):
+        """Via2 on every drain cut and a Metal3 plate over the drain strips, split around the
+        band keep_out = (x1, x2) where another Metal3 line passes."""
+        x1, y1, x2, y2 = device["drain_box"]
+        for centre in device["strips"][1::2]:
+            if keep_out and keep_out[0] - 0.3 < centre < keep_out[1] + 0.3:
+                continue
+            for row in range(device["drain_rows"]):
+                cy = device["top"] + 0.45 - row * 0.48
+                self.box(CUT[2], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+        if keep_out:
+            pieces = [(x1, keep_out[0] - 0.26), (keep_out[1] + 0.26, x2)]
+        else:
+            pieces = [(x1, x2)]
+        for a, b in pieces:
+            if b > a:
+                self.metal(M3, a, y1, b, y2)
+        return pieces
 
     def onto_drain(self, device, x):
         """Metal3 at x down onto the drain bar, with a jog where x lies past the outer drain strip."""
@@ -220,19 +331,32 @@ class Core:
             for j in range(rows):
                 self.box(CONT, x0 + i * 0.34, y0 + j * 0.34, x0 + i * 0.34 + 0.16, y0 + j * 0.34 + 0.16)
 
+    def tie(self, side, x_from, y1, y2):
+        """Metal1 from a substrate tie over to the gnd rail, and a cut array up to the rail's Metal3."""
+        rail = GND_WIDTH / 2
+        self.metal(M1, side * x_from, y1, side * (X_GND + rail), y2)
+        self.array(M1, M3, side * X_GND - rail, y1, side * X_GND + rail, y2)
+
     def pair(self, y, count, base_y_side):
-        """npn13G2 cells, count a side (one Nx=1 cell per emitter); returns the cell centres by side."""
+        """npn13G2 cells, count a side (one Nx=1 cell per emitter); returns the cell centres by side.
+
+        Each collector bar is widened on Metal1 and climbs to a Metal2 pad through eight cuts,
+        and each emitter, which the cell brings up to Metal2, climbs to Metal3 through twelve.
+        """
         centres = {}
+        self.collector_cuts = {}
         for side in (-1, 1):
             centres[side] = [side * (NPN_INNER + i * NPN_PITCH) for i in range(count)]
+            self.collector_cuts[side] = 0
             for x in centres[side]:
                 self.npn_cell(x, y)
-                # collector and base to Metal2
-                self.box(CUT[1], x - 0.095, y + 1.04, x + 0.095, y + 1.23)
-                self.metal(M2, x - 0.3, y + 1.035, x + 0.3, y + 1.235)
-                for dx in (-0.5, 0.5):
+                self.metal(M1, x - 0.925, y + 1.01, x + 0.925, y + 1.95)
+                self.collector_cuts[side] += self.array(M1, M2, x - 0.925, y + 1.06, x + 0.925, y + 1.95)[1]
+                self.array(M2, M3, x - 0.925, y - 0.785, x + 0.925, y + 0.77)
+                for dx in (-0.72, -0.24, 0.24, 0.72):
                     self.box(CUT[1], x + dx - 0.095, y - 1.235, x + dx + 0.095, y - 1.045)
-            self.hwire(M2, side * (NPN_INNER - 0.9), base_y_side[side], y - 1.14, 0.2)
+            # base strap widened downward, away from the emitter plate above it
+            self.metal(M2, side * (NPN_INNER - 0.9), y - 1.14 - BASE_DROP, base_y_side[side] + side * 0.3, y - 1.04)
         return centres
 
 
@@ -240,6 +364,7 @@ def build(path):
     core = Core()
     shift, buffer = SHIFT, BUFFER
     sides = (-1, 1)
+    rail = GND_WIDTH / 2
 
     # shifter input caps below the tail, in_p left
     in_cap = shift["XCC1 XCC2"]
@@ -249,62 +374,85 @@ def build(path):
         core.pin(TM1, net, x1 + 1.0, y1 + 1.0, x2 - 1.0, y1 + 3.0)
         # bottom plate (base) out to the riser
         outer = x1 if side < 0 else x2
-        core.metal(M5, outer, y2 - 0.2, side * (X_RISER_SHIFT + 0.3), y2 + 0.6)
-        core.stack(side * X_RISER_SHIFT, y2 + 0.2, M3, M5)
+        core.metal(M5, outer, y2 - 0.6, side * (X_RISER_SHIFT + 0.5), y2 + 0.6)
+        core.array(M3, M5, side * X_RISER_SHIFT - 0.5, y2 - 1.4, side * X_RISER_SHIFT + 0.5, y2 + 0.6)
 
     # shifter tail on the axis, replica NMOS at its left with the gate bar shared
     tail = shift["XMT"]
     tail_w = nmos_width(tail)
-    mt = core.nmos(-tail_w / 2, Y_SHIFT_TAIL, tail)
+    mt = core.nmos(-tail_w / 2, Y_SHIFT_TAIL, tail, source_rows=3, drain_rows=3)
     rep = core.nmos(-tail_w / 2 - 1.0 - nmos_width(shift["XMrep"]), Y_SHIFT_TAIL, shift["XMrep"])
     core.box(GATPOLY, rep["left"] + 0.34, mt["gate_y"] - 0.2, mt["left"] + 0.5, mt["gate_y"] + 0.2)
     core.metal(M1, rep["left"] + 0.34, mt["gate_y"] - 0.13, mt["left"] + 0.5, mt["gate_y"] + 0.13)
-    core.metal(M2, min(rep["left"], -X_GND - 0.2), mt["source_y"] - 0.145, X_GND + 0.2, mt["source_y"] + 0.145)
+    source_low = Y_SHIFT_TAIL + 0.05
+    core.metal(M2, min(rep["left"], -X_GND - rail), source_low, X_GND + rail, mt["source_top"])
     for side in sides:
-        core.stack(side * X_GND, mt["source_y"], M2, M3)
+        core.array(M2, M4, side * X_GND - rail, source_low, side * X_GND + rail, mt["source_top"])
     core.stack(X_VBN, mt["gate_y"], M1, M3)
     core.ptap(-tail_w / 2 + 0.5, Y_SHIFT_TAIL - 1.8, tail_w / 2 - 0.5, Y_SHIFT_TAIL - 1.0)
     for side in sides:
-        core.hwire(M1, side * (tail_w / 2 - 1.0), side * X_GND, Y_SHIFT_TAIL - 1.4, 0.4)
-        core.stack(side * X_GND, Y_SHIFT_TAIL - 1.4, M1, M3)
+        core.tie(side, tail_w / 2 - 1.0, Y_SHIFT_TAIL - 1.8, Y_SHIFT_TAIL - 1.0)
+    core.drain_plate(mt, keep_out=(X_VBN - LINE_WIDTH / 2, X_VTUNE + LINE_WIDTH / 2))
 
-    # shifter pair, bases to the risers from the input caps
+    # shifter pair, emitters down to the tail's drain plate, bases to the risers from the input caps
     base_y = Y_SHIFT_PAIR - 1.14
     centres = core.pair(Y_SHIFT_PAIR, shift["XQ1 XQ2"]["Nx"], {s: s * (X_RISER_SHIFT + 0.2) for s in sides})
     for side in sides:
-        core.vwire(M3, side * X_RISER_SHIFT, in_cap["l"], base_y + 0.2, 0.4)
-        core.stack(side * X_RISER_SHIFT, base_y, M2, M3)
+        core.vwire(M3, side * X_RISER_SHIFT, in_cap["l"], base_y + 0.1, 1.0)
+        core.array(M2, M3, side * X_RISER_SHIFT - 0.5, base_y - BASE_DROP, side * X_RISER_SHIFT + 0.5, base_y + 0.1)
         for x in centres[side]:
-            core.stack(x, Y_SHIFT_PAIR, M2, M3)
-            core.vwire(M3, x, mt["drain_y"], Y_SHIFT_PAIR, 0.4)
-            core.onto_drain(mt, x)
+            core.vwire(M3, x, mt["drain_box"][1], Y_SHIFT_PAIR, 1.6)
 
     # substrate ties beside the pair and cascodes
     for side in sides:
-        core.ptap(side * X_PTAP, Y_SHIFT_PAIR - 3.0, side * (X_PTAP + 0.8), Y_CASCODE + finger(shift["XMC1 XMC2"]))
-        core.hwire(M1, side * (X_PTAP + 0.4), side * X_GND, Y_SHIFT_PAIR + 5.5, 0.4)
-        core.stack(side * X_GND, Y_SHIFT_PAIR + 5.5, M1, M3)
+        core.ptap(side * X_PTAP, Y_SHIFT_PAIR - 3.0, side * (X_PTAP + 0.8), Y_CASCODE + finger(shift["XMC1 XMC2"]) + 1.8)
+        # the cascodes' drain junctions return through this tie, so it meets the rail twice
+        core.tie(side, X_PTAP + 0.4, Y_SHIFT_PAIR - 2.98, base_y - BASE_DROP - 0.38)
+        core.tie(side, X_PTAP + 0.4, Y_CASCODE + 1.5, Y_CASCODE + 3.5)
 
-    # cascodes, MC1 (tank_n) left and MC2 (tank_p) right, gates on one Metal1 bar
+    # cascodes, MC1 (tank_n) left and MC2 (tank_p) right, gates on one Metal1 bar,
+    # sources on the pair collectors through 1.6 um Metal2 straps
     cascode = shift["XMC1 XMC2"]
     cascode_w = nmos_width(cascode)
     mc = {}
     for side in sides:
         x = -CASCODE_GAP - cascode_w if side < 0 else CASCODE_GAP
-        mc[side] = core.nmos(x, Y_CASCODE, cascode)
+        mc[side] = core.nmos(x, Y_CASCODE, cascode, source_rows=2, drain_rows=9)
         for xc in centres[side]:
-            core.vwire(M2, xc, Y_SHIFT_PAIR + 1.1, mc[side]["source_y"], 0.6)
-    core.metal(M1, mc[-1]["left"] + 0.34, mc[-1]["gate_y"] - 0.13, mc[1]["right"] - 0.34, mc[-1]["gate_y"] + 0.13)
-    core.vwire(M1, X_VTUNE, Y_SHIFT_PAIR + 3.8, mc[-1]["gate_y"], 0.4)
-    core.stack(X_VTUNE, Y_SHIFT_PAIR + 4.0, M1, M3)
-    core.vwire(M3, X_VTUNE, -0.6, Y_SHIFT_PAIR + 4.0, 0.3)
-    core.pin(M3, "vtune", X_VTUNE - 0.15, -0.6, X_VTUNE + 0.15, 0.4)
+            core.vwire(M2, xc, Y_SHIFT_PAIR + 1.06, mc[side]["source_top"], 1.6)
+    # Gate bus: the Metal1 bar under both cascodes climbs to Metal3 and Metal4 through cut
+    # arrays between the collector straps. The gates of the two sides must be one node at
+    # the LO, or the drain swing couples through Cgd into a differential gate swing.
+    gate_y = mc[-1]["gate_y"]
+    gate_x1, gate_x2 = mc[-1]["left"] + 0.34, mc[1]["right"] - 0.34
+    bus_low, bus_high = gate_y - 0.72, gate_y + 0.13
+    tap_low = gate_y - 2.0
+    core.metal(M1, gate_x1, tap_low, gate_x2, bus_high)
+    core.metal(M3, gate_x1, bus_low, gate_x2, gate_y + 0.3)
+    # taps between the collector straps and around the vbn line, reaching down over the pair
+    edges = sorted([gate_x1 - 0.24, gate_x2 + 0.24, X_VBN - LINE_WIDTH / 2 - 0.02, X_VBN + LINE_WIDTH / 2 + 0.02]
+                   + [xc + d * 1.04 for xc in centres[-1] + centres[1] for d in (-1, 1)])
+    for x1, x2 in zip(edges[0::2], edges[1::2]):
+        core.array(M1, M3, x1 + 0.24, tap_low, x2 - 0.24, bus_high)
+    for x1, x2 in ((gate_x1, X_VBN - LINE_WIDTH / 2 - 0.25), (X_VBN + LINE_WIDTH / 2 + 0.25, gate_x2)):
+        core.array(M3, M4, x1, bus_low, x2, gate_y + 0.3)
+    core.vwire(M3, X_VTUNE, -0.6, gate_y, LINE_WIDTH)
+
+    # Substrate tie along the cascode drains, joined to the ties beside them. Magic reads the
+    # substrate as a resistive sheet, and each cascode's drain junction (much of the tank
+    # capacitance) returns through it to the nearest tie.
+    top = mc[1]["top"]
+    core.ptap(-X_PTAP + 0.5, top + 1.0, X_PTAP - 0.5, top + 1.8)
+    for side in sides:
+        core.metal(M1, side * (X_PTAP - 0.6), top + 1.07, side * (X_PTAP + 0.4), top + 1.73)
+    core.pin(M3, "vtune", X_VTUNE - LINE_WIDTH / 2, -0.6, X_VTUNE + LINE_WIDTH / 2, 0.4)
 
     # shifter bias: RB each side, replica chain on the left
     bias_y = Y_SHIFT_PAIR + 2.5
     for side in sides:
         low, high = core.rppd(side * X_RB - shift["XRB1 XRB2"]["w"] / 2, base_y + 0.28, shift["XRB1 XRB2"])
-        core.stack(low[0], low[1], M1, M2)
+        pad_x1, pad_x2 = sorted((low[0] - side * 0.23, low[0] + side * 0.75))
+        core.array(M1, M2, pad_x1, low[1] - BASE_DROP, pad_x2, low[1] + 0.15)
         core.stack(high[0], high[1], M1, M4)
         core.vwire(M4, high[0], high[1], bias_y, 0.4)
     core.hwire(M4, -X_REPLICA - 0.2, X_RB + 0.2, bias_y, 0.4)
@@ -318,61 +466,74 @@ def build(path):
     core.hwire(M1, -X_REPLICA, -X_VCC, rrep_high[1], 0.3)
     core.stack(-X_VCC, rrep_high[1], M1, M3)
 
-    # tank: cascode drains up to TopMetal1, the buffer caps and the coil pins on TopMetal2
+    # Tank: the drain strips climb to a TopMetal1 plate over each cascode, which runs on into
+    # the buffer cap's top plate and out to the coil pin.
     buffer_cap = buffer["XCC1 XCC2"]
+    tank_cuts = {}
     for side, net in ((-1, "tank_n"), (1, "tank_p")):
-        x_stack = side * (CASCODE_GAP + cascode_w - 0.6)
-        if 1.6 + buffer_cap["w"] > abs(x_stack) - 0.65:
-            raise ValueError("the buffer coupling cap reaches the tank via stack; move the cap up")
-        core.stack(x_stack, mc[side]["drain_y"], M1, TM2)
+        device = mc[side]
+        x1, y1, x2, y2 = device["drain_box"]
+        tank_cuts[net] = core.drain_stack(device)
         x = -1.0 - buffer_cap["w"] if side < 0 else 1.0
-        x1, y1, x2, y2 = core.cmim(x, Y_BUFFER_CAP, buffer_cap)
-        core.metal(TM1, x_stack + side * 1.0, mc[side]["drain_y"] - 1.0, (x1 + x2) / 2, y1 + 2.0)
-        core.metal(TM2, x_stack, mc[side]["drain_y"] - 1.0, side * X_EDGE, mc[side]["drain_y"] + 1.0)
-        core.pin(TM2, net, side * (X_EDGE - 1.5), mc[side]["drain_y"] - 1.0, side * X_EDGE, mc[side]["drain_y"] + 1.0)
+        cx1, cy1, cx2, cy2 = core.cmim(x, Y_BUFFER_CAP, buffer_cap)
+        if cy1 - 0.6 - y2 < 0.3:
+            raise ValueError("the buffer cap's bottom plate reaches the tank plates")
+        core.metal(TM1, min(x1, cx1 - 0.04), y1, max(x2, cx2 + 0.04), cy1 + 1.0)
+        core.metal(TM1, x1 if side > 0 else x2, y1, side * X_EDGE, y2)
+        core.pin(TM1, net, side * (X_EDGE - 1.5), y1, side * X_EDGE, y2)
         # bottom plate (buffer base) out to the riser
-        outer = x1 if side < 0 else x2
-        core.metal(M5, outer, y2 - 0.2, side * (X_RISER_BUFFER + 0.3), y2 + 0.6)
-        core.stack(side * X_RISER_BUFFER, y2 + 0.2, M3, M5)
+        outer = cx1 if side < 0 else cx2
+        core.metal(M5, outer, cy2 - 0.6, side * (X_RISER_BUFFER + 0.5), cy2 + 0.6)
+        core.array(M3, M5, side * X_RISER_BUFFER - 0.5, cy2 - 1.4, side * X_RISER_BUFFER + 0.5, cy2 + 0.6)
 
     # buffer tail on the axis, replica NMOS at its right
     btail = buffer["XMT"]
     btail_w = nmos_width(btail)
-    bt = core.nmos(-btail_w / 2, Y_BUFFER_TAIL, btail)
+    bt = core.nmos(-btail_w / 2, Y_BUFFER_TAIL, btail, source_rows=3, drain_rows=3)
     brep = core.nmos(btail_w / 2 + 1.0, Y_BUFFER_TAIL, buffer["XMrep"])
     core.box(GATPOLY, bt["right"] - 0.5, bt["gate_y"] - 0.2, brep["right"] - 0.34, bt["gate_y"] + 0.2)
     core.metal(M1, bt["right"] - 0.5, bt["gate_y"] - 0.13, brep["right"] - 0.34, bt["gate_y"] + 0.13)
-    core.metal(M2, -X_GND - 0.2, bt["source_y"] - 0.145, max(brep["right"], X_GND + 0.2), bt["source_y"] + 0.145)
+    bsource_low = Y_BUFFER_TAIL + 0.05
+    core.metal(M2, -X_GND - rail, bsource_low, max(brep["right"], X_GND + rail), bt["source_top"])
     for side in sides:
-        core.stack(side * X_GND, bt["source_y"], M2, M3)
-    core.stack(X_VBN, bt["gate_y"], M1, M3)
-    core.vwire(M3, X_VBN, -0.6, bt["gate_y"], 0.3)
-    core.pin(M3, "vbn", X_VBN - 0.15, -0.6, X_VBN + 0.15, 0.4)
+        core.array(M2, M3, side * X_GND - rail, bsource_low, side * X_GND + rail, bt["source_top"])
+    core.stack(0.0, bt["gate_y"], M1, M3)
+    # vbn climbs to Metal4 where it crosses the cascode gate bus
+    cross_low, cross_high = Y_CASCODE - 1.62, Y_CASCODE + 0.42
+    core.vwire(M3, X_VBN, -0.6, cross_low, LINE_WIDTH)
+    core.stack(X_VBN, cross_low, M3, M4)
+    core.vwire(M4, X_VBN, cross_low, cross_high, LINE_WIDTH)
+    # on the axis past the cascodes, so both tank nodes see it alike
+    core.hwire(M4, X_VBN - LINE_WIDTH / 2, LINE_WIDTH / 2, cross_high, LINE_WIDTH)
+    core.stack(0.0, cross_high, M3, M4)
+    core.vwire(M3, 0.0, cross_high, bt["gate_y"], LINE_WIDTH)
+    core.pin(M3, "vbn", X_VBN - LINE_WIDTH / 2, -0.6, X_VBN + LINE_WIDTH / 2, 0.4)
+    core.drain_plate(bt)
 
-    # buffer pair
+    # buffer pair, emitters down to the tail's drain plate
     bbase_y = Y_BUFFER_PAIR - 1.14
     bcentres = core.pair(Y_BUFFER_PAIR, buffer["XQ1 XQ2"]["Nx"], {s: s * (X_RB + 0.2) for s in sides})
     for side in sides:
-        core.vwire(M3, side * X_RISER_BUFFER, Y_BUFFER_CAP + buffer_cap["l"], bbase_y + 0.2, 0.4)
-        core.stack(side * X_RISER_BUFFER, bbase_y, M2, M3)
+        core.vwire(M3, side * X_RISER_BUFFER, Y_BUFFER_CAP + buffer_cap["l"], bbase_y + 0.1, 1.0)
+        core.array(M2, M3, side * X_RISER_BUFFER - 0.5, bbase_y - BASE_DROP, side * X_RISER_BUFFER + 0.5, bbase_y + 0.1)
+        plate_x1, plate_y1, plate_x2, plate_y2 = bt["drain_box"]
         for x in bcentres[side]:
-            core.stack(x, Y_BUFFER_PAIR, M2, M3)
-            core.vwire(M3, x, bt["drain_y"], Y_BUFFER_PAIR, 0.4)
-            core.onto_drain(bt, x)
+            core.vwire(M3, x, plate_y1, Y_BUFFER_PAIR, 1.6)
+            # risers past the tail's plate reach it along its own height
+            core.metal(M3, x - side * 0.8, plate_y1, side * min(abs(plate_x1), abs(plate_x2)), plate_y2)
         core.ptap(side * X_PTAP, Y_BUFFER_PAIR - 3.0, side * (X_PTAP + 0.8), Y_BUFFER_PAIR + 1.5)
-        core.hwire(M1, side * (X_PTAP + 0.4), side * X_GND, Y_BUFFER_PAIR, 0.4)
-        core.stack(side * X_GND, Y_BUFFER_PAIR, M1, M3)
+        core.tie(side, X_PTAP + 0.4, bbase_y + 0.45, Y_BUFFER_PAIR + 1.3)
     core.ptap(-btail_w / 2 + 0.5, Y_BUFFER_TAIL - 1.6, btail_w / 2 - 0.5, Y_BUFFER_TAIL - 1.0)
     for side in sides:
-        core.hwire(M1, side * (btail_w / 2 - 1.0), side * X_GND, Y_BUFFER_TAIL - 1.3, 0.4)
-        core.stack(side * X_GND, Y_BUFFER_TAIL - 1.3, M1, M3)
+        core.tie(side, btail_w / 2 - 1.0, Y_BUFFER_TAIL - 1.6, Y_BUFFER_TAIL - 1.0)
 
     # buffer bias: RB each side, replica chain on the right
     bbias_y = Y_BUFFER_PAIR - 2.5
     vcc_y = Y_BUFFER_PAIR + 2.5
     for side in sides:
         low, high = core.rppd(side * X_RB - buffer["XRB1 XRB2"]["w"] / 2, bbase_y - buffer["XRB1 XRB2"]["l"] - 0.28, buffer["XRB1 XRB2"])
-        core.stack(high[0], high[1], M1, M2)
+        pad_x1, pad_x2 = sorted((high[0] - side * 0.23, high[0] + side * 0.75))
+        core.array(M1, M2, pad_x1, high[1] - 0.15, pad_x2, high[1] + 0.8)
         core.stack(low[0], low[1], M1, M4)
         core.vwire(M4, low[0], low[1], bbias_y, 0.4)
     core.hwire(M4, -X_RB - 0.2, X_REPLICA + 0.2, bbias_y, 0.4)
@@ -387,42 +548,56 @@ def build(path):
     core.vwire(M4, X_REPLICA, vcc_y, brrep_high[1], 0.4)
 
     # supply rails
-    core.hwire(M4, -X_EDGE, X_REPLICA + 0.2, vcc_y, 0.6)
+    core.hwire(M4, -X_EDGE, X_REPLICA + 0.2, vcc_y, 1.2)
     core.vwire(M3, -X_VCC, rrep_high[1] - 0.2, vcc_y + 0.3, 0.4)
     core.stack(-X_VCC, vcc_y, M3, M4)
-    core.pin(M4, "vcc", -X_EDGE, vcc_y - 0.3, -X_EDGE + 1.0, vcc_y + 0.3)
-    out_y = Y_BUFFER_PAIR + 4.5
+    core.pin(M4, "vcc", -X_EDGE, vcc_y - 0.6, -X_EDGE + 1.0, vcc_y + 0.6)
+    out_y = Y_BUFFER_PAIR + 4.8
+    top_y = out_y + 2.4 + buffer["XC1 XC2"]["l"] + 3.0
+    # gnd rails, doubled on Metal4 up to the shifter bias line, joined under the input caps on TopMetal1
     for side in sides:
-        core.vwire(M3, side * X_GND, -0.6, out_y + 7.0, 0.4)
-    core.pin(M3, "gnd", -X_GND - 0.2, -0.6, -X_GND + 0.2, 0.4)
+        core.vwire(M3, side * X_GND, GND_STRAP_Y, top_y, GND_WIDTH)
+        core.array(M3, M4, side * X_GND - rail, -0.6, side * X_GND + rail, source_low - 0.3)
+        core.array(M3, M4, side * X_GND - rail, mt["source_top"] + 0.3, side * X_GND + rail, bias_y - 0.9)
+        core.array(M3, TM1, side * X_GND - 1.3, GND_STRAP_Y, side * X_GND + 1.3, GND_STRAP_Y + 2.8)
+    core.metal(TM1, -X_GND - 1.3, GND_STRAP_Y, X_GND + 1.3, GND_STRAP_Y + 2.8)
+    core.pin(M3, "gnd", -X_GND - rail, -0.6, -X_GND + rail, 0.4)
 
-    # outputs: collectors to the fixed caps, de-Q resistors and the coil pins
+    # Outputs: the collectors climb through 1.6 um Metal2 straps into a plate on every metal up
+    # to TopMetal1, which runs on into the fixed cap's top plate and climbs to the TopMetal2 pin.
     fixed = buffer["XC1 XC2"]
+    out_cuts = {}
     for side, net in ((-1, "out_p"), (1, "out_n")):
         xs = bcentres[side]
         for x in xs:
-            core.vwire(M2, x, Y_BUFFER_PAIR + 1.1, out_y + 0.2, 0.6)
-        core.hwire(M2, side * (NPN_INNER - 0.3), side * (X_PTAP + 1.0), out_y, 0.4)
+            core.vwire(M2, x, Y_BUFFER_PAIR + 1.06, out_y, 1.6)
+        inner, outer_x = sorted((side * (NPN_INNER - 0.8), side * (NPN_INNER + NPN_PITCH * (len(xs) - 1) + 0.8)), key=abs)
+        bar = (min(inner, outer_x), out_y - 1.1, max(inner, outer_x), out_y + 1.1)
+        out_cuts[net] = {1: core.collector_cuts[side], **core.array(M2, TM1, *bar)}
         x_mid = sum(xs) / len(xs)
-        core.stack(x_mid, out_y, M2, TM1)
-        x = x_mid - fixed["w"] / 2
         if abs(x_mid) - fixed["w"] / 2 < 1.0:
             raise ValueError("the fixed tank caps meet on the axis")
-        x1, y1, x2, y2 = core.cmim(x, out_y + 1.5, fixed)
-        core.metal(TM1, x_mid - 1.0, out_y, x_mid + 1.0, y2 + 3.0)
-        core.stack(x_mid, y2 + 2.0, TM1, TM2)
-        core.pin(TM2, net, x_mid - 1.0, y2 + 1.0, x_mid + 1.0, y2 + 3.0)
+        x1, y1, x2, y2 = core.cmim(x_mid - fixed["w"] / 2, out_y + 2.4, fixed)
+        core.metal(TM1, x1, bar[1], x2, y1 + 1.0)
+        out_cuts[net].update(core.array(TM1, TM2, x1, bar[1], x2, y1 - 0.3))
+        strap = (x2, x2 + 2.5) if side > 0 else (x1 - 2.5, x1)
+        core.metal(TM2, strap[0], bar[1], strap[1], top_y)
+        core.pin(TM2, net, strap[0], top_y - 2.0, strap[1], top_y)
+        # bottom plate to the gnd rail
         outer = x1 if side < 0 else x2
-        core.metal(M5, outer, y2 - 1.0, side * (X_GND + 0.3), y2 - 0.2)
-        core.stack(side * X_GND, y2 - 0.6, M3, M5)
+        core.metal(M5, outer, y1 - 0.6, side * (X_GND + rail), y2 + 0.6)
+        core.array(M3, M5, side * X_GND - rail, y1 - 0.6, side * X_GND + rail, y2 + 0.6)
+        # de-Q resistor from vcc to the output plate
         low, high = core.rppd(side * (X_PTAP + 0.8) - buffer["XR1 XR2"]["w"] / 2, vcc_y + 0.28, buffer["XR1 XR2"])
-        core.stack(low[0], low[1], M1, M4)
-        core.stack(high[0], out_y, M1, M2)
-        core.vwire(M1, high[0], high[1], out_y, 0.3)
+        core.array(M1, M4, low[0] - 0.48, low[1] - 0.15, low[0] + 0.48, low[1] + 0.15)
+        core.metal(M1, high[0] - 0.48, high[1] - 0.15, high[0] + 0.48, out_y + 0.5)
+        core.array(M1, M2, high[0] - 0.48, out_y - 0.5, high[0] + 0.48, out_y + 0.5)
+        core.hwire(M2, bar[2] if side > 0 else bar[0], high[0], out_y, 1.0)
 
     options = db.SaveLayoutOptions()
     options.add_cell(core.top.cell_index())
     core.layout.write(path, options)
+    core.tank_cuts, core.out_cuts = tank_cuts, out_cuts
     return core
 
 
@@ -432,3 +607,5 @@ if __name__ == "__main__":
     core = build(target)
     box = core.top.dbbox()
     print(f"{target}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    for net, counts in {**core.tank_cuts, **core.out_cuts}.items():
+        print(f"{net}: cuts by level " + ", ".join(f"{CUT_NAMES[level]} {count}" for level, count in sorted(counts.items())))

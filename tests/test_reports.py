@@ -89,17 +89,81 @@ def test_crossings_limits_cover_rows():
     assert limits["settle"] == (None, 2, False)
 
 
-def test_crossings_table(tmp_path):
-    for run, value in (("range", 95.0), ("irr", 40.0), ("rotate", 360.0), ("ibias", 88.0), ("pins", 1.2)):
-        row = {"pins": "settle", "irr": "irr", "rotate": "function"}.get(run, "phase_range")
-        write_values(tmp_path / run, [f"{row},ss_cold_high flo_ghz=29.5,{value},deg,schematic"])
-    out = tmp_path / "table.rst"
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_report.py"), str(tmp_path), str(out)],
+ROWS = {"pins": "settle", "irr": "irr", "rotate": "function", "ends_codes": "phase_step",
+        "ends_stress": "lv_stress", "coil_l_stress": "lv_stress", "coil_q_stress": "lv_stress"}
+
+
+def write_midcode(folder, run, parameter, lags, tunes=None):
+    lines = ["Not a sign-off. Extracted netlists"]
+    for number, (offset, lag) in enumerate(lags):
+        tune = tunes[number] if tunes else 646.0 + offset
+        lines.append(f"midcode tt {parameter}={offset:.1f}: lag_c16_deg={lag}, swing_c16_mvpp=610.0, tune_c16_mv={tune}")
+    (folder / f"{run}.log").write_text("\n".join(lines) + "\n")
+
+
+def write_crossings(folder, values=None):
+    for run in crossings_report.RUNS:
+        fallback = {"settle": 1.2, "lv_stress": 1.29, "phase_step": 4.7, "function": 360.0}.get(ROWS.get(run), 95.0)
+        value = (values or {}).get(run, fallback)
+        write_values(folder / run, [f"{ROWS.get(run, 'phase_range')},ss_cold_high flo_ghz=29.5,{value},deg,schematic"])
+    write_midcode(folder, "ends_midcode", "ref_offset_mv", [(-10, 296.8), (0, 300.0), (10, 303.2)])
+    write_midcode(folder, "vcc_midcode", "vcc_offset_mv", [(-10, 303.0), (0, 300.0), (10, 297.0)])
+
+
+def run_crossings(folder):
+    out = folder / "table.rst"
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_report.py"), str(folder), str(out)],
                             capture_output=True, text=True, timeout=60)
+    return result, out
+
+
+def test_crossings_table(tmp_path):
+    write_crossings(tmp_path, {"ibias": 88.0, "coil_q_stress": 1.33})
+    result, out = run_crossings(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "1 missed" in result.stdout
+    assert "2 missed" in result.stdout
+    assert "+0.3200 deg per mV of ref_offset_mv" in result.stdout
+    assert "-0.3000 deg per mV of vcc_offset_mv" in result.stdout
     text = out.read_text()
-    assert "88 deg" in text and "missed" in text
+    assert "88 deg" in text and "1.33 deg" in text and "missed" in text
+    assert "Crossings run 'ends_midcode'" in text and "+3.20 deg" in text
+    assert "tt ref_offset_mv=10.0" in text and "656.0 mV" in text
+
+
+def test_crossings_lag_slope_across_zero_degrees():
+    rising = [(-25.0, {"lag_c16_deg": 351.0}), (0.0, {"lag_c16_deg": 1.0}), (25.0, {"lag_c16_deg": 11.0})]
+    changes, slope = crossings_report.lag_slope(rising)
+    assert changes == {-25.0: pytest.approx(-10.0), 0.0: 0.0, 25.0: pytest.approx(10.0)}
+    assert slope == pytest.approx(0.4)
+    falling = [(-25.0, {"lag_c16_deg": 11.0}), (0.0, {"lag_c16_deg": 1.0}), (25.0, {"lag_c16_deg": 351.0})]
+    assert crossings_report.lag_slope(falling)[1] == pytest.approx(-0.4)
+
+
+def test_crossings_midcode_order_does_not_matter(tmp_path):
+    write_midcode(tmp_path, "ends_midcode", "ref_offset_mv", [(10, 303.2), (-25, 292.0), (0, 300.0)])
+    points = crossings_report.read_midcode(tmp_path, "ends_midcode", "ref_offset_mv")
+    assert [offset for offset, _ in points] == [-25.0, 0.0, 10.0]
+    assert crossings_report.lag_slope(points)[1] == pytest.approx(0.32)
+
+
+@pytest.mark.parametrize("lags, line, message", [
+    ([(-10, 296.8), (10, 303.2)], None, "needs ref_offset_mv=0"),
+    ([(0, 300.0), (0, 301.0)], None, "appears twice"),
+    ([(0, 300.0), (10, 303.2)], "midcode tt ref_offset_mv=25.0: error: no signal", "cannot read"),
+    ([(0, 300.0), (10, 303.2)], "midcode tt ref_offset_mv=25.0: lag_c16_deg=abc, swing_c16_mvpp=1, tune_c16_mv=1",
+     "not a number"),
+    ([(0, 300.0), (10, 303.2)], "midcode tt ref_offset_mv=25.0: lag_c16_deg=300.0, swing_c16_mvpp=610.0", "no tune_c16_mv"),
+])
+def test_crossings_bad_midcode_fails(tmp_path, lags, line, message):
+    write_crossings(tmp_path)
+    write_midcode(tmp_path, "ends_midcode", "ref_offset_mv", lags)
+    if line:
+        with open(tmp_path / "ends_midcode.log", "a") as handle:
+            handle.write(line + "\n")
+    result, out = run_crossings(tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not out.exists()
 
 
 def test_crossings_missing_run_fails(tmp_path):

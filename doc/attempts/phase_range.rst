@@ -99,3 +99,58 @@ Three later changes moved the range at ss_cold and 29.5 GHz on the extracted cor
      - Kept. We have not run down why the range rose with it.
 
 Note that every range figure above is read with a 1 ps maximum transient step, which reads about 3 degrees low against 0.25 ps at tt and 29.5 GHz (doc/failures.rst).
+
+Resistance extracted
+--------------------
+
+The drawing above climbed through one cut a level on every RF path, which capacitance-only
+extraction could not see. With resistance extracted the range at tt and 28 GHz fell from 102.1 to
+-4.0 degrees, and the core alone from 132.2 to -0.5. We redrew the core with cut arrays
+(layout/wiring.rst) and then chased what the chain still lost to resistance. Each attempt is the
+range bench cut to quadrant 0 (codes 0 and 31; the four quadrants of the full bench agree within
+0.2 degrees) on the whole chain with the extracted core, tt and 28 GHz unless noted. Where a
+net's resistance was "zeroed", a copy of the extracted netlist had that net's resistors set to
+1 mohm, to find which net mattered; those copies were scratch runs and were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt 28 GHz (degrees)
+     - Result
+   * - 14
+     - Cut arrays on the tank, output, emitter, tail and supply paths, plates on every metal over the cascodes, the tank pins on TopMetal2
+     - 81.1 / 82.5 / 76.1 at 26.5 / 28 / 29.5 GHz; 77.9 / 78.7 / 73.0 at ss_cold
+     - Short. The same GDS with capacitance only gives 102.2, so resistance still cost 20 degrees. The plates added 9 fF per tank node.
+   * - 15
+     - Drain strips on their own cut columns to Metal5 instead of plates, the coil pins on TopMetal1; gnd rails doubled on Metal4 and joined by a TopMetal1 strap
+     - 83.5
+     - Tank capacitance down from 29.5 to 25.5 fF. Zeroing nets in turn: gnd +7.4, vtune +5.5, tank +3.0, emitters +0.8 degrees.
+   * - 16
+     - Substrate tie along the cascode drains
+     - 89.6
+     - Kept. Single cascode fingers had seen up to 300 ohm through the substrate to the nearest tie; now under 20 ohm.
+   * - 17
+     - Cascode gate bus: Metal1 bar doubled on Metal3 and Metal4 through cut arrays between the collector straps
+     - 91.8
+     - Kept. Shorting the two sides' gate nodes in the netlist gives the full 5.6 degrees; a 0.1 or 0.25 pF decoupling capacitor at each side gives nothing.
+   * - 18
+     - Nine instead of seven cut rows a drain strip (0.70 to 0.56 ohm)
+     - 92.7
+     - Kept.
+   * - 19
+     - Phase-shifter tail 4.4 mA
+     - 93.3
+     - Rejected for now: 0.5 degrees against the stress margin, which was not rerun.
+   * - 20
+     - Wider base straps and risers with cut arrays, gate taps reaching down over the pair, vbn on the axis past the cascodes
+     - 93.4 / 94 / 84.3 at 26.5 / 28 / 29.5 GHz; 91.2 / 90.6 / 82.2 at ss_cold
+     - Kept. The range holds at 26.5 and 28 GHz and is short at 29.5 GHz by 6 to 8 degrees.
+
+The core now carries 28 fF per tank node against 20 fF in the first drawing, so code 0's
+resonance sits lower and the arc shrinks at the top of the band. The remaining resistance still
+costs about 8 degrees at 28 GHz (tank 2.7, cascode gates 2.5 to 3.3, bases 2.3, gnd 1.3). We
+have not found a change that wins both band edges at once: a smaller coil or narrower cascodes
+move the arc up in frequency and take the 1 degree of margin at 26.5 GHz and ss_cold
+(attempts 7 and 9).

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+"""A bench deck run as several ngspice processes side by side, each on a share of its states.
+
+A state ends at its wrdata. Each state is led by the alterparam values in force where it
+stood in the deck, so it runs exactly as in one run of the whole deck.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# control commands that may stand before the first state and are kept in every part
+PREAMBLE = {"set", "unset", "save", "option", "echo"}
+# a state ends with the file that it writes
+WRITES = {"wrdata", "write"}
+LOOPS = {"repeat", "while", "dowhile", "if", "goto", "label", "break", "continue"}
+# a reset and its operating point, in timepoints of a transient
+RESET_COST = 350
+
+FAILURE = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
+    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"^Too (few|many) parameters for subcircuit|^Warning from checkvalid|^Warning: (upper|lower) limit|"
+    r"^Note: Transient op started", re.M)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class PartsError(Exception):
+    """A deck that cannot be cut into parts, or a part that failed."""
+
+
+def note(message):
+    print(f"parts: {message}", file=sys.stderr)
+
+
+# Deck text
+
+def deck_lines(path, seen=()):
+    """Lines of a deck and of the files that it includes, without comments, continuations or .end."""
+    with open(path) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    raw = text.split("\n")
+    if not seen:
+        raw = raw[1:]
+    joined = []
+    for line in raw:
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    for line in joined:
+        match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            target = os.path.normpath(os.path.join(os.path.dirname(path), os.path.expandvars(match[1])))
+            if target not in seen:
+                yield from deck_lines(target, (*seen, path))
+        elif line.lower() != ".end":
+            yield line
+
+
+def defined_cells(path):
+    with open(path) as handle:
+        return {words[1].lower() for words in (line.split() for line in handle)
+                if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def split_deck(lines, cells):
+    """Netlist lines less the subcircuits that the netlist file defines, and the control lines."""
+    netlist, control = [], []
+    inside, in_control = [], False
+    for line in lines:
+        words = line.split()
+        first = words[0].lower()
+        if first == ".control":
+            in_control = True
+        elif first == ".endc":
+            in_control = False
+        elif in_control:
+            control.append(line)
+        else:
+            if first == ".subckt":
+                inside.append(words[1].lower())
+            if not any(name in cells for name in inside):
+                netlist.append(line)
+            if first == ".ends" and inside:
+                inside.pop()
+    return netlist, control
+
+
+def unroll(control):
+    """foreach loops written out, with $name and {$name} replaced by each value."""
+    out, index = [], 0
+    while index < len(control):
+        words = control[index].split()
+        first = words[0].lower()
+        if first in LOOPS:
+            raise PartsError(f"'{control[index]}': only foreach loops can be cut into parts")
+        if first != "foreach":
+            out.append(control[index])
+            index += 1
+            continue
+        depth, end = 1, index + 1
+        while end < len(control):
+            head = control[end].split()[0].lower()
+            depth += (head == "foreach") - (head == "end")
+            if depth == 0:
+                break
+            end += 1
+        if depth:
+            raise PartsError(f"'{control[index]}' has no end")
+        name, values = words[1], words[2:]
+        body = unroll(control[index + 1:end])
+        pattern = re.compile(r"\{\$" + re.escape(name) + r"\}|\$" + re.escape(name) + r"\b")
+        for value in values:
+            out += [pattern.sub(value, line) for line in body]
+        index = end + 1
+    return out
+
+
+def states(control):
+    """(preamble, [(state lines, alterparam lines in force before them)])."""
+    preamble, found, current, params = [], [], [], {}
+    before = dict(params)
+    for line in control:
+        first = line.split()[0].lower()
+        if not found and not current and first in PREAMBLE:
+            preamble.append(line)
+            continue
+        if first == "alter":
+            raise PartsError(f"'{line}': alter carries state from one state to the next; use alterparam")
+        current.append(line)
+        if first == "alterparam":
+            name = line.split(None, 1)[1].split("=")[0].strip().lower()
+            params[name] = line
+        if first in WRITES:
+            found.append((current, list(before.values())))
+            current, before = [], dict(params)
+    if current:
+        if not found:
+            raise PartsError("the .control block writes no file")
+        found[-1][0].extend(current)
+    return preamble, found
+
+
+def seconds(word):
+    match = re.fullmatch(r"([-+.\deE]+)(meg|[fpnumkg])?s?", word.lower())
+    if not match:
+        raise PartsError(f"'{word}' is not a time")
+    return float(match[1]) * UNITS.get(match[2] or "", 1.0)
+
+
+def cost(lines):
+    """Timepoints that a state's transients take, at least, and its resets."""
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == "reset":
+            total += RESET_COST
+        elif words[0].lower() == "tran":
+            numbers = [word for word in words[1:] if word.lower() != "uic"]
+            step, stop = seconds(numbers[0]), seconds(numbers[1])
+            largest = seconds(numbers[3]) if len(numbers) > 3 else step
+            total += stop / largest
+    return total
+
+
+def share(found, parts):
+    """States dealt to parts, the dearest first to the part with least so far; each part keeps the deck's order."""
+    loads = [[0.0, []] for _ in range(min(parts, len(found)))]
+    for index in sorted(range(len(found)), key=lambda number: -cost(found[number][0])):
+        lightest = min(loads, key=lambda load: load[0])
+        lightest[0] += cost(found[index][0])
+        lightest[1].append(index)
+    return [sorted(load[1]) for load in loads]
+
+
+def header_params(path):
+    with open(path) as handle:
+        return [line.strip() for line in handle if line.lower().startswith(".param")]
+
+
+def write_part(folder, name, title, netlist, params, preamble, chosen):
+    lines = [f"{title} (part {name})", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", *netlist]
+    # The last .param wins, so the corner's and the row's values are given again after the deck's defaults.
+    lines += params
+    lines += [".param " + " ".join(f"parts_spare{number}=0" for number in range(100))]
+    lines += [".control", *preamble]
+    for state, before in chosen:
+        lines += before + state
+    lines += [".endc", ".end", ""]
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path
+
+
+# Runs
+
+def run_part(folder, deck):
+    log = deck[:-3] + ".log"
+    started = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    return process.returncode, text, usage.ru_utime + usage.ru_stime, time.monotonic() - started
+
+
+def check(name, code, text):
+    if code != 0:
+        raise PartsError(f"{name}: ngspice exited with {code}, see {name}.log")
+    match = FAILURE.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+        raise PartsError(f"{name}.log: {line[:200]}")
+    wanted = os.environ.get("SIGNOFF_TEMP")
+    ran = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not ran:
+        raise PartsError(f"{name}.log: no analysis ran")
+    if wanted and any(abs(value - float(wanted)) > 0.01 for value in ran):
+        raise PartsError(f"{name}.log: ran at {sorted(ran)} C, not {wanted} C")
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    options.add_argument("deck", help="the bench deck, from the project's root")
+    options.add_argument("--parts", type=int, default=4, help="ngspice processes, one a part (default 4)")
+    options.add_argument("--jobs", type=int, default=int(os.environ.get("PARTS_JOBS", 0)) or None,
+                         help="parts run at once (default every part, or PARTS_JOBS)")
+    args = options.parse_args(argv)
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            note(f"{variable} is not set")
+            return 2
+    folder = os.environ["SIGNOFF_DIR"]
+    bench = os.path.splitext(os.path.basename(args.deck))[0]
+
+    try:
+        with open(args.deck) as handle:
+            title = handle.readline().strip()
+        netlist, control = split_deck(list(deck_lines(args.deck)), defined_cells(os.environ["SIGNOFF_NETLIST"]))
+        preamble, found = states(unroll(control))
+        decks = []
+        for number, chosen in enumerate(share(found, max(1, args.parts)), 1):
+            name = f"{bench}_part{number}"
+            decks.append((name, write_part(folder, name, title, netlist, header_params(os.environ["SIGNOFF_HEADER"]),
+                                           preamble, [found[index] for index in chosen]), len(chosen)))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs or len(decks)) as pool:
+            done = list(pool.map(lambda part: run_part(folder, part[1]), decks))
+        for (name, _, count), (code, text, cpu, wall) in zip(decks, done):
+            note(f"{name}: {count} states, {cpu:.0f} s of CPU, {wall:.0f} s")
+        for (name, _, _), (code, text, _, _) in zip(decks, done):
+            check(name, code, text)
+    except (PartsError, OSError) as error:
+        note(str(error))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Tests for benches/parts.py, which cuts a bench deck into parts."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import parts  # noqa: E402
+from parts import PartsError  # noqa: E402
+
+
+def test_foreach_is_written_out():
+    control = ["foreach q 0 1", "foreach c 0 31", "alterparam quad=$q", "alterparam code=$c",
+               "wrdata range_q{$q}_c{$c}.txt ref out", "end", "end"]
+    lines = parts.unroll(control)
+    assert lines[:3] == ["alterparam quad=0", "alterparam code=0", "wrdata range_q0_c0.txt ref out"]
+    assert lines[-1] == "wrdata range_q1_c31.txt ref out"
+    assert len(lines) == 12
+
+
+def test_foreach_does_not_touch_longer_names():
+    assert parts.unroll(["foreach a 200", "alterparam drive=$a/1000 amp=$ab", "end"]) == ["alterparam drive=200/1000 amp=$ab"]
+
+
+@pytest.mark.parametrize("line", ["while x < 2", "repeat 3", "if 1"])
+def test_other_loops_are_refused(line):
+    with pytest.raises(PartsError):
+        parts.unroll([line, "end"])
+
+
+def test_unclosed_foreach_is_refused():
+    with pytest.raises(PartsError):
+        parts.unroll(["foreach c 0 31", "tran 1p 1n"])
+
+
+def test_states_carry_earlier_alterparams():
+    control = ["set wr_singlescale", "save out_p",
+               "alterparam code=0", "alterparam step_at=0.5n", "reset", "tran 1p 10n 0 1p", "wrdata up.txt out",
+               "alterparam code=31", "reset", "tran 1p 10n 0 1p", "wrdata down.txt out"]
+    preamble, found = parts.states(control)
+    assert preamble == ["set wr_singlescale", "save out_p"]
+    assert found[0][1] == []
+    assert found[1][1] == ["alterparam code=0", "alterparam step_at=0.5n"]
+    assert found[1][0][0] == "alterparam code=31"
+
+
+def test_alter_is_refused():
+    with pytest.raises(PartsError):
+        parts.states(["alter vcode0 dc=1", "tran 1p 1n", "wrdata a.txt out"])
+
+
+def test_control_without_files_is_refused():
+    with pytest.raises(PartsError):
+        parts.states(["tran 1p 1n"])
+
+
+def test_cost_counts_timepoints_and_resets():
+    assert parts.cost(["reset", "tran 1p 0.85n 0 1p"]) == pytest.approx(parts.RESET_COST + 850)
+    assert parts.cost(["tran 0.1n 24n 0 0.2n"]) == pytest.approx(120)
+
+
+def test_share_balances_and_keeps_order():
+    found = [([f"tran 1p {stop}n 0 1p"], []) for stop in (10, 1, 1, 10, 1, 1)]
+    shares = parts.share(found, 2)
+    assert sorted(index for chosen in shares for index in chosen) == list(range(6))
+    assert all(chosen == sorted(chosen) for chosen in shares)
+    assert sorted(sum(parts.cost(found[index][0]) for index in chosen) for chosen in shares) == [12000, 12000]
+
+
+def test_share_makes_no_empty_part():
+    assert len(parts.share([(["tran 1p 1n"], [])], 4)) == 1
+
+
+def test_cells_of_the_netlist_are_left_out(tmp_path):
+    chain = tmp_path / "chain.spice"
+    chain.write_text("* chain\n.subckt core a b\nR1 a b 1\n.ends core\n.subckt top a\nx1 a 0 core\n.ends top\n"
+                     "V1 a 0 1\n+ ac 1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("TITLE\n.include chain.spice\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n.end\n")
+    netlist, control = parts.split_deck(list(parts.deck_lines(str(deck))), {"core"})
+    assert netlist == [".subckt top a", "x1 a 0 core", ".ends top", "V1 a 0 1 ac 1"]
+    assert control == ["tran 1p 1n", "wrdata a.txt v(a)"]
+
+
+def test_log_failures():
+    parts.check("part1", 0, "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 858\n")
+    for text in ("Doing analysis at TEMP = 27\nError: no such vector xdut.x\n",
+                 "Doing analysis at TEMP = 27\nNote: Transient op started\n",
+                 "Doing analysis at TEMP = 27\ndoAnalyses: TRAN:  Timestep too small\n",
+                 "nothing ran\n"):
+        with pytest.raises(PartsError):
+            parts.check("part1", 0, text)
+    with pytest.raises(PartsError):
+        parts.check("part1", 1, "Doing analysis at TEMP = 27\n")
