@@ -49,7 +49,10 @@ tank:
 # drawn core: GDS for DRC, LVS and extraction, never committed
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/biops_core.py build/layout/biops_core.gds
+	@# The kit's PCell library writes a fixed name under the temporary folder, so two layout runs
+	@# at once (planted layout faults) each get a folder of their own.
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/biops_core.py build/layout/biops_core.gds; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: layout
 	$(PYTHON_EXE) layout/biops_core_png.py build/layout/biops_core.gds doc/biops_core_layout.png

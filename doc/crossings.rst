@@ -70,7 +70,7 @@ Two interfaces are the user's to hold, so they have cases of their own. The stri
      - 8 and 12 at 28 GHz
      - range (26.5 and 29.5 GHz) at tt, ss_cold and ff_hot, stress at ff_hot
 
-The tank coils are the phase shifter's pair (tank_p and tank_n). The output buffer's coils stay at 200 pH and Q 10. A coil's series resistance follows its L and Q at 28 GHz, so the 210 pH coil also has 5 % more resistance. The midcode bench (crossings/midcode.sp) runs quadrant 0 at code 16 and 28 GHz alone and prints the lag, the swing and vtune - vcc. It reads the lag over the last 10 cycles before 8.85 ns, as the codes bench does, because vtune is still recovering from the cascode gates' charge at 0.85 ns. It holds no row, so the report reads its figures from the printed log and fits the lag change against the offset. Stress runs at ff_hot only, where lv_stress is highest.
+The tank coils are the phase shifter's pair (tank_p and tank_n). The output buffer's coils stay at 200 pH and Q 10. A coil's series resistance follows its L and Q at 28 GHz, so the 210 pH coil also has 5 % more resistance. The midcode bench (crossings/midcode.sp) runs quadrant 0 at code 16 and 28 GHz alone and prints the lag, the swing and vtune - vcc. It reads the lag over the last 10 cycles before 8.85 ns, because vtune is still recovering from the cascode gates' charge at 0.85 ns, where the codes bench reads. It holds no row, so the report reads its figures from the printed log and fits the lag change against the offset. Stress runs at ff_hot only, where lv_stress is highest.
 
 The cases were first run while the design was still moving, and two of them missed there: with ibias 20 % low the range at 29.5 GHz fell to 87.7 degrees and the circle to 351 degrees (tail at 4.0 mA), and with 1.08 V code highs at ss_cold and vddh 3.465 V a level shifter with a 6 um pull-down never flipped (96.8 degrees, doc/failures.rst). All cases were then run again on the committed netlists (commit e413c35, the commands of `make crossings` run side by side). The generated table at the end of this page is that run, which predates the interface cases. Their figures are in the tables below and join the generated table on the next whole `make crossings`. The sign-off command judges every range row it holds at the frequencies given on the command line, so phase_range_band appears at 26.5 and 29.5 GHz too.
 
@@ -86,7 +86,7 @@ With 1.08 V code highs at ss_cold the 0 to 31 and 31 to 0 steps settle to 0.82 d
 String ends
 -----------
 
-The cascode's state is set by vtune against its drain, which sits at vcc, and vtune is a tap of the string, so phase follows the string ends against vcc. The interface cases below ran on the core as drawn at commit 8521093, before its redraw for RF current, extracted with capacitance only, and with the other blocks as schematics.
+The cascode's state is set by vtune against its drain, which sits at vcc, and vtune is a tap of the string, so phase follows the string ends against vcc. The interface cases below ran on the core as drawn at commit 8521093, before its redraw for RF current, extracted with capacitance only, and with the other blocks as schematics. They have not been run again on the redrawn core, which is extracted with resistance and has less range at 29.5 GHz, so the margins below are those of the earlier core (signoff/pending).
 
 .. list-table:: String ends moved together against vcc, tt
    :header-rows: 1
@@ -124,7 +124,7 @@ The cascode's state is set by vtune against its drain, which sits at vcc, and vt
 
 vtune follows the offset exactly (1.00 mV per mV), and the lag at code 16 moves 0.360 degrees per mV. A straight line fits the five runs to within 0.08 degrees. Code 16 sits at 0.539 of the string from vrefl (its segment lengths), so one end moved alone moves the mid-code lag by 0.166 degrees per mV of vrefl - vcc and 0.194 degrees per mV of vrefh - vcc. The range holds 90 degrees with at least 6 degrees to spare at every offset.
 
-The upper side is bounded by stress. With both ends 25 mV high at ff_hot, lv_stress is 1.318 V against its 1.32 V, 28 mV above the 1.290 V of the same netlists at nominal string ends. The top code's cascode gate rises with vrefh, and the worst device is still a cascode of the phase shifter (xcore_xshift_xmc2 in the step from code 31 to code 0). hv_stress is 3.586 V and npn_bc_forward 0.358 V. Every row that was run holds with the string ends within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. The codes bench at -25 and +25 mV (phase_step and phase_monotonic) is part of `make crossings` but has not run yet. It reads every code over 8.45 to 8.85 ns, about 2.3 CPU-hours a run.
+The upper side is bounded by stress. With both ends 25 mV high at ff_hot, lv_stress is 1.318 V against its 1.32 V, 28 mV above the 1.290 V of the same netlists at nominal string ends. The top code's cascode gate rises with vrefh, and the worst device is still a cascode of the phase shifter (xcore_xshift_xmc2 in the step from code 31 to code 0). hv_stress is 3.586 V and npn_bc_forward 0.358 V. Every row that was run holds with the string ends within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. The codes bench at -25 and +25 mV (phase_step and phase_monotonic) is part of `make crossings` but has not run yet.
 
 With the string ends held and vcc moved by 10 mV either way, the lag at code 16 moves -0.404 degrees per mV of vcc (tt, 28 GHz). Of that, -0.360 comes through vtune - vcc, which falls by 1.00 mV per mV of vcc, and the remaining -0.044 from the rest of the chain. A string-end source that does not follow vcc therefore turns every 10 mV of vcc drop into about 4 degrees of mid-code phase.
 

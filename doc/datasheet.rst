@@ -39,16 +39,16 @@ Pins
      - 100 uA into the pin
    * - vrefl, vrefh
      - input
-     - string ends at vcc + 0.25 V and vcc + 1.0 V, from the 3.3 V rail through 100 ohm
+     - string ends at vcc + 0.25 V and vcc + 1.0 V within plus and minus 25 mV, from the 3.3 V rail through 100 ohm (see Reference and supply tolerance)
    * - quad[1:0], code[4:0]
      - input
      - 1.2 V CMOS from the sg13g2 standard cells (high at least 1.08 V)
    * - out_p, out_n
      - output
-     - at least 300 mVpp differential into 70 fF per side
+     - at least 300 mVpp differential into 70 fF per side at 28 GHz with a 400 mVpp LO, every code (out_swing); other frequencies and drives are not held to it
    * - tank_p, tank_n, out_p, out_n coil ports
      - passive
-     - 200 pH coils with Q 10 at 28 GHz to vcc, outside the core
+     - 200 pH coils with Q 10 at 28 GHz to vcc, outside the core; the tank coils within 200 to 210 pH and Q 10 to 12 (see Coil window)
 
 The phase word comes from phase_control, a serial port on the standard-cell supply. A 7-bit word {quad, code} is shifted in MSB first on clk, along a daisy chain of antenna paths (sdo of one path to sdi of the next), and update copies every path's word to its outputs on the same clock edge. rst_n sets quadrant 0 and code 0.
 
@@ -237,6 +237,43 @@ Every figure below is from the whole sign-off run of commit 93550d9 (later commi
 The stress bench also prints the lowest npn13G2 Vce, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float while their tail is off (doc/failures.rst). No current flows, but the model is used outside its fitted range. It is not a row, and it is listed as open.
 
 Image rejection under mismatch over 100 samples at tt and 28 GHz (`make mismatch`, commit 7d0d58d netlists, which equal these) is 30.1 dB at worst with a median of 37.8 dB, so every sample holds 25 and 30 dB (doc/mismatch.rst). The crossings of the specification's ranges hold every row they were run against (doc/crossings.rst).
+
+Reference and supply tolerance
+------------------------------
+
+Phase follows vtune - vcc, and vtune is a tap of the string between vrefl and vrefh, which come
+from outside. A path whose references do not follow its own vcc turns the difference into phase.
+The crossings (doc/crossings.rst, tt, 28 GHz, on the previous drawing of the core with
+capacitance-only extraction) give these figures at code 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Phase at code 16
+   * - vrefl and vrefh moved together against vcc
+     - 0.36 deg per mV
+   * - vrefl - vcc alone
+     - 0.17 deg per mV
+   * - vrefh - vcc alone
+     - 0.19 deg per mV
+   * - vcc moved with the string ends held
+     - -0.40 deg per mV
+
+The string ends must stay within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. Every row
+that was run holds there, and at +25 mV lv_stress reaches 1.318 V at ff_hot against its 1.32 V,
+so the upper side has no more room. Phase steps between adjacent codes are 4.6 degrees at 28 GHz,
+so a path whose references sit 10 mV off its vcc is about one code step off at mid codes.
+Feeding each path's string ends from its own vcc keeps the phases of the array aligned.
+
+Coil window
+-----------
+
+The tank coils set the arc's place in the band. On the previous drawing of the core, a 190 pH
+coil (Q 10) gave 89.5 degrees at ss_cold and 26.5 GHz and a Q 8 coil gave 88.7 degrees at ss_cold
+and 29.5 GHz, both short of 90. A Q 12 coil kept lv_stress at 1.309 V. The tank coils must
+therefore lie within 200 to 210 pH with a Q of 10 to 12 at 28 GHz, the cases that were run and held. These cases have not been run
+on the redrawn core, whose range at 29.5 GHz is already short (signoff/pending).
 
 Main curves
 -----------

@@ -117,11 +117,40 @@ Each finding of the review above, and each repair asked for with it, is closed o
      - The interlock senses vcc, vrefl and vrefh together and opens the root switch while any is missing. A PMOS on vrefh holds vtune at vcc when vddh is missing too.
      - lv_stress, 24 supply orders of vcc, vddh, vrefl and vrefh
    * - npn13G2 below zero Vce at 600 mVpp
-     - The devices are the selector's off pairs, whose emitters float. Not fixed. The named fix is a bleed on the switched emitters.
-     - stress prints npn_min_vce_v; listed in signoff/pending
+     - The devices are the selector's off pairs, whose emitters floated. A 0.15u/0.5u NMOS on vbn now bleeds each switched emitter (about 1 uA).
+     - stress prints npn_min_vce_v: +0.528 V at ss_cold (`signoff sim` of the stress bench on the schematic selector with the previous core)
    * - CI over its 30 minute aim
      - A larger transient step was measured and rejected, because even 1 ps reads the range 3 degrees low against 0.25 ps. The time of each bench is in the README.
      - README, run time
+
+Review of the signed-off chain
+------------------------------
+
+Rows 19 to 23 of the review of the signed-off chain, each with what was done and the run that
+covers it. "The sign-off run" is the whole `.ci/run` of commit 3a78a78 in a clean clone, whose
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fix
+     - Run or row that shows it
+   * - 19: every RF path of the drawn core climbs through one cut a level
+     - Cut arrays and wide straps on the tank, output, emitter, tail, gnd and vcc paths, the tank wired on TopMetal1, resistance extracted (parasitics "rc") in both configurations. The arithmetic is in layout/wiring.rst: 0.45 ohm by hand and 0.56 ohm extracted from each tank pin to its drains. The chain's range then still fell short, which led to the gate bus and the substrate tie along the cascodes (doc/failures.rst).
+     - core_range on "rc" at every corner and its "c" figures in doc/layout.rst; the planted fault tank_single_cut (caught by core_range); every chain row in the sign-off run. phase_range at 29.5 GHz and swing_flatness are short and listed, with their attempts in doc/attempts/.
+   * - 20: codes and the model read each code 0.85 ns after the operating point
+     - Not fixed. The cause was found: as the tank swing builds, the cascode gates take charge from vtune, which recovers through the DAC's output resistance (4.6 kohm at mid codes) with a time constant of about 3 ns, so code 16 reads about 2.2 degrees short of its value 10 ns later. Reading at 8.85 ns settles it but costs about ten times the codes and model time.
+     - settled_codes in signoff/pending
+   * - 21: phase follows vtune - vcc and the string ends come from outside
+     - Crossings with both string ends offset by -25, -10, +10 and +25 mV and with vcc moved against them. The datasheet states the tolerance (plus and minus 25 mV) and the phase per mV.
+     - `make crossings` (string-end cases, doc/crossings.rst), run on the previous drawing of the core; the rerun on the redrawn core is listed (crossings_rerun)
+   * - 22: lv_stress with a better coil
+     - Crossings with the tank coils at 190 and 210 pH and at Q 8 and 12. Q 12 reads 1.309 V, under the 1.32 V limit. The 190 pH and Q 8 coils break phase_range at ss_cold (89.5 and 88.7 degrees), so the datasheet states the coil window.
+     - `make crossings` (coil cases, doc/crossings.rst), on the previous drawing; rerun listed (crossings_rerun)
+   * - 23: `make` stops in a fresh clone
+     - The default target builds the layout first.
+     - `make` in a fresh clone
 
 Model, control logic and faults
 -------------------------------
