@@ -83,7 +83,7 @@ The three sign-off corners are tt (1.5 V, 3.3 V, 27 C), ss_cold (ss transistors,
 Results
 -------
 
-Every figure below is from the whole sign-off run of commit 93550d9 (later commits change documents only) in a clean clone with an empty HOME (`.ci/run`), unless the row names another run. "Chain" rows simulate the whole chain with the drawn core extracted (capacitance only) and the other blocks as schematics, "core" rows the extracted core alone, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
+The rows from phase_range to irr and core_range come from the whole sign-off run of commit 1cc561e in a clean clone with an empty HOME (`.ci/run`), with the drawn core extracted with wiring resistance. The README names the run of every other row; rows that still show the figures of commit 93550d9 (core extracted with capacitance only) are marked "previous core". "Chain" rows simulate the whole chain with the drawn core extracted and the other blocks as schematics, "core" rows the extracted core alone, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -103,52 +103,52 @@ Every figure below is from the whole sign-off run of commit 93550d9 (later commi
      - chain
    * - phase_range at 26.5 / 28 / 29.5 GHz (worst quadrant, deg)
      - at least 90
-     - 97.2 / 102.1 / 98.1
-     - 95.2 / 99.3 / 95.6
-     - 98.2 / 103.2 / 98.6
-     - chain
+     - 93.4 / 94.0 / 84.3
+     - 91.2 / 91.2 / 82.1
+     - 94.2 / 94.8 / 83.8
+     - chain, unmet at 29.5 GHz and listed
    * - phase_range_band at 24.25 / 25 / 25.75 GHz (stretch, deg)
      - at least 90
-     - 70.1 / 82.0 / 91.0
-     - 68.1 / 80.2 / 89.2
-     - 72.5 / 83.8 / 92.2
+     - 74.3 / 83.2 / 89.5
+     - 72.7 / 81.4 / 87.6
+     - 75.8 / 84.2 / 90.3
      - chain, printed and gates nothing
    * - phase_step (largest step over the 32 codes at 28 GHz, deg)
      - at most 8
-     - 4.66
-     - 5.27
-     - 5.95
-     - chain
+     - 4.61
+     - 4.78
+     - 8.18
+     - chain, unmet at ff_hot and listed
    * - phase_monotonic (smallest step, deg)
      - at least 0
-     - 1.84
-     - 0.68
-     - 1.06
+     - 1.27
+     - 0.90
+     - 0.64
      - chain
    * - out_swing (smallest over the codes at 28 GHz, mVpp)
      - at least 300
-     - 463
-     - 416
-     - 463
+     - 371
+     - 316
+     - 385
      - chain
    * - swing_flatness (spread over the codes, dB)
      - at most 3
-     - 2.57
-     - 2.75
-     - 2.60
-     - chain
+     - 3.20
+     - 3.43
+     - 3.27
+     - chain, unmet and listed
    * - irr at 24.25 / 27 / 29.5 GHz, 200 mVpp (dB)
      - at least 25
-     - 63.3 / 61.4 / 60.8
-     - 64.2 / 48.4 / 37.7
-     - 39.5 / 49.4 / 66.9
+     - 65.3 / 61.8 / 59.0
+     - 69.9 / 46.5 / 37.0
+     - 39.6 / 47.7 / 67.0
      - chain
    * - irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz (dB)
      - at least 25
      - 33.0 / 33.0 / 32.8
      -
      -
-     - chain, mismatch at tt
+     - chain, mismatch at tt, previous core
    * - irr_30 (stretch)
      - at least 30
      - met, as irr
@@ -160,61 +160,61 @@ Every figure below is from the whole sign-off run of commit 93550d9 (later commi
      - 45.8 / 56.1 / 53.4
      -
      -
-     - chain
+     - chain, previous core
    * - settle (10 ns after a 0 to 31 or 31 to 0 step, deg)
      - at most 2
      - 0.64
      - 0.58
      - 1.25
-     - chain
+     - chain, previous core
    * - settle_quadrant (own, 10 ns after a quadrant step, deg)
      - at most 2
      - 0.21
      - 0.25
      - 0.18
-     - chain
+     - chain, previous core
    * - power (mW)
      - at most 36
      - 33.0
      -
      -
-     - chain
+     - chain, previous core
    * - lv_stress (sg13_lv, V)
      - at most 1.32
      - 1.266
      - 1.223
      - 1.291
-     - chain
+     - chain, previous core
    * - hv_stress (own, sg13_hv, V)
      - at most 3.6
      - 3.407
      - 3.232
      - 3.585
-     - chain
+     - chain, previous core
    * - npn_bc_forward (own, V)
      - at most 0.4
      - 0.371
      - 0.377
      - 0.358
-     - chain
+     - chain, previous core
    * - quiet (own, output with the LO removed, mVpp)
      - at most 10
      - 0.005
      - 0.003
      - 0.004
-     - chain
+     - chain, previous core
    * - core_range (own, core alone at 26.5 / 28 / 29.5 GHz, deg)
      - at least 90
-     - 130.6 / 132.2 / 124.0
-     - 125.4 / 128.0 / 121.6
-     - 136.0 / 135.1 / 121.8
-     - core
+     - 121.7 / 118.3 / 102.6
+     - 117.7 / 114.9 / 102.2
+     - 124.9 / 119.6 / 95.6
+     - core, extracted with resistance
    * - model (largest model error over the codes at 28 GHz, deg)
      - at most 3
      - 1.09
      -
      -
-     - model against the chain
+     - model against the chain, previous core
    * - logic_bench (failures), logic_reset (unknown output bits)
      - 0
      - 0, 0
@@ -234,7 +234,7 @@ Every figure below is from the whole sign-off run of commit 93550d9 (later commi
      -
      - logic, routed
 
-The stress bench also prints the lowest npn13G2 Vce, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float while their tail is off (doc/failures.rst). No current flows, but the model is used outside its fitted range. It is not a row, and it is listed as open.
+The stress bench also prints the lowest npn13G2 Vce. The quadrant selector's off pairs once floated their emitters to -0.145 V Vce at ss_cold, and a bleed of about 1 uA on each switched emitter now holds them (doc/failures.rst).
 
 Image rejection under mismatch over 100 samples at tt and 28 GHz (`make mismatch`, commit 7d0d58d netlists, which equal these) is 30.1 dB at worst with a median of 37.8 dB, so every sample holds 25 and 30 dB (doc/mismatch.rst). The crossings of the specification's ranges hold every row they were run against (doc/crossings.rst).
 
@@ -280,7 +280,7 @@ Main curves
 
 The plots are generated by tools/datasheet_plots.py at the end of `make curves`.
 
-Phase and swing against code at 28 GHz for every quadrant come from the codes bench of the chain with the extracted core at tt (`make curves` on the netlists of commit e413c35). Each quadrant's arc covers more than 90 degrees, so the arcs overlap and the circle is closed.
+The curves below come from `make curves` on the netlists of commit e413c35, before the core was redrawn and extracted with resistance, and have not been made again since. Phase and swing against code at 28 GHz for every quadrant come from the codes bench of the chain with the extracted core at tt. Each quadrant's arc covers more than 90 degrees, so the arcs overlap and the circle is closed.
 
 .. image:: datasheet_phase_code.png
    :width: 480

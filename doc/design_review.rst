@@ -140,8 +140,8 @@ figures are in the README.
      - Cut arrays and wide straps on the tank, output, emitter, tail, gnd and vcc paths, the tank wired on TopMetal1, resistance extracted (parasitics "rc") in both configurations. The arithmetic is in layout/wiring.rst: 0.45 ohm by hand and 0.56 ohm extracted from each tank pin to its drains. The chain's range then still fell short, which led to the gate bus and the substrate tie along the cascodes (doc/failures.rst).
      - core_range on "rc" at every corner and its "c" figures in doc/layout.rst; the planted fault tank_single_cut (caught by core_range); every chain row in the sign-off run. phase_range at 29.5 GHz and swing_flatness are short and listed, with their attempts in doc/attempts/.
    * - 20: codes and the model read each code 0.85 ns after the operating point
-     - Not fixed. The cause was found: as the tank swing builds, the cascode gates take charge from vtune, which recovers through the DAC's output resistance (4.6 kohm at mid codes) with a time constant of about 3 ns, so code 16 reads about 2.2 degrees short of its value 10 ns later. Reading at 8.85 ns settles it but costs about ten times the codes and model time.
-     - settled_codes in signoff/pending
+     - Not fixed. The cause was found: as the tank swing builds, the cascode gates take charge from vtune, which recovers through the DAC's output resistance (4.6 kohm at mid codes) with a time constant of about 3 ns. Between the 0.85 ns window and 10 ns later codes 8, 16 and 24 move 0.72, 2.21 and 0.61 degrees, and 0.06, 0.22 and 0.08 degrees when read at 8.85 ns (tt, previous drawing). The late read costs about 410 CPU-minutes more in CI, and no DAC change fits the settle row (doc/failures.rst).
+     - scratch runs of one state a code recorded in doc/failures.rst; settled_codes in signoff/pending
    * - 21: phase follows vtune - vcc and the string ends come from outside
      - Crossings with both string ends offset by -25, -10, +10 and +25 mV and with vcc moved against them. The datasheet states the tolerance (plus and minus 25 mV) and the phase per mV.
      - `make crossings` (string-end cases, doc/crossings.rst), run on the previous drawing of the core; the rerun on the redrawn core is listed (crossings_rerun)

@@ -65,7 +65,7 @@ The first run of the layout script failed eight rule groups of the kit's deck. n
 Quadrant step read against a short static run
 ---------------------------------------------
 
-The first quadrant-step figure of the settle bench was 2.23 degrees at tt (schematic) and missed its 2 degree limit. The error did not come from the step. At code 16 the chain's own lag drifts by 2 to 2.3 degrees between 0.85 ns and 10.8 ns after the operating point, while vtune moves by about 4 mV, and a 10.8 ns static run at quadrant 0 drifts exactly as one at quadrant 2 does. At codes 0 and 31 the drift is 0.2 degrees or less, so the code steps never showed it. Fix: the quadrant step's static run lasts as long as the step run and is read over the same window, which gave 0.41 degrees at tt. The codes bench still reads every code at 0.85 ns, so its mid codes are about 2 degrees short of their value 10 ns later. This is left open.
+The first quadrant-step figure of the settle bench was 2.23 degrees at tt (schematic) and missed its 2 degree limit. The error did not come from the step. At code 16 the chain's own lag drifts by 2 to 2.3 degrees between 0.85 ns and 10.8 ns after the operating point, while vtune moves by about 4 mV, and a 10.8 ns static run at quadrant 0 drifts exactly as one at quadrant 2 does. At codes 0 and 31 the drift is 0.2 degrees or less, so the code steps never showed it. Fix: the quadrant step's static run lasts as long as the step run and is read over the same window, which gave 0.41 degrees at tt. The codes bench still reads every code at 0.85 ns, so its mid codes are about 2 degrees short of their value 10 ns later. This is left open (see Mid codes read before vtune settles).
 
 Gear at a 1 ps step damps the tank
 ----------------------------------
@@ -155,3 +155,46 @@ uses all of its 1000 iterations before gmin stepping starts, which then stalls a
 a step. At tt one state of 0.85 ns spent 5772 iterations on its operating point. Fix: noopiter
 and itl2=100 for every simulation, which gives the same node voltages within 1e-11 V in 1172
 iterations and halves the time of a state.
+
+Mid codes read before vtune settles
+-----------------------------------
+
+The codes bench and the model bench's chain reference read each code just before 0.85 ns after
+its operating point. As the tank swing builds, the cascode gates in triode take about 4 fC from
+vtune, which dips about 5 mV at code 16 and recovers through the DAC's 4.6 kohm output with a
+time constant of about 3.1 ns (fitted). With vtune held at its tap by a source, the lag at code 16
+drifts only 0.09 degrees over 10 ns, so neither the bias networks nor self-heating are the cause.
+Codes up to 8 drift little because their cascodes are saturated.
+
+.. list-table:: Lag change over the 10 ns after the reading window, tt, 28 GHz (degrees)
+   :header-rows: 1
+
+   * - Core, window
+     - Code 8
+     - Code 16
+     - Code 24
+   * - Schematic, read at 0.85 ns
+     - 0.16
+     - 1.96
+     - 1.61
+   * - Schematic, read at 8.85 ns
+     - 0.04
+     - 0.23
+     - 0.19
+   * - Previous drawing, extracted, read at 0.85 ns
+     - 0.72
+     - 2.21
+     - 0.61
+   * - Previous drawing, extracted, read at 8.85 ns
+     - 0.06
+     - 0.22
+     - 0.08
+
+These are scratch decks of one state each, run with `signoff sim` on copies of the chain. No
+design change brought the early read under 0.3 degrees within the settle row: vtune fed through
+only the string's own 1.3 kohm still drifts 1.35 degrees, 1 pF from vtune to vcc leaves 0.76
+degrees and a time constant of about 8 ns, and a tree four times wider lowers the output
+resistance but slows the DAC's own corner from 61 to 38 MHz. Reading every code at 8.85 ns
+settles the figures (phase_step 4.81, phase_monotonic 1.84 degrees at tt on the previous drawing,
+model error 1.14 degrees) but costs about 410 CPU-minutes more in CI, eight times the codes bench
+and four times the model bench. This is open and listed.

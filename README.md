@@ -16,7 +16,7 @@ ibias --> bias line (vbn) --> every tail                    -||- AC coupling wit
 
 Phase is the lag of the output fundamental behind the LO. Each quadrant step adds 90 degrees and a higher code adds lag, so code 31 of one quadrant overlaps code 0 of the next.
 
-The core, phase_shifter with output_buffer, is drawn by one klayout.db script (layout/biops_core.py) and signed off on its own in signoff/biops_core.toml: DRC, LVS and a capacitance extraction, with a row of its own. Every chain bench simulates the extracted core and the other blocks as schematics.
+The core, phase_shifter with output_buffer, is drawn by one klayout.db script (layout/biops_core.py) and signed off on its own in signoff/biops_core.toml: DRC, LVS and an extraction with wiring resistance, with a row of its own. Every path that carries current climbs through cut arrays, and the series resistance of each tank and output node is worked out beside the script (layout/wiring.rst). Every chain bench simulates the extracted core and the other blocks as schematics.
 
 ![Layout of the core](doc/biops_core_layout.png)
 
@@ -24,28 +24,23 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 93550d9 (later commits change documents only) in a clean clone with an empty HOME (`.ci/run`), with the core extracted and the other blocks schematic, unless a row names another run. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has every row at every frequency and the main curves.
+The figures below come from the whole sign-off run of commit 1cc561e (later commits change documents and the pending list only) in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, unless a row names another run. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has the rows with their limits, and doc/layout.rst the core's own row with and without resistance.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 97.2 / 102.1 / 98.1 | 95.2 / 99.3 / 95.6 | 98.2 / 103.2 / 98.6 |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 70.1 / 82.0 / 91.0 | 68.1 / 80.2 / 89.2 | 72.5 / 83.8 / 92.2 |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.66, 1.84 | 5.27, 0.68 | 5.95, 1.06 |
-| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 463, 2.57 | 416, 2.75 | 463, 2.60 |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.3 / 61.4 / 60.8 | 64.2 / 48.4 / 37.7 | 39.5 / 49.4 / 66.9 |
-| irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz | at least 25 dB | 33.0 / 33.0 / 32.8 | | |
-| settle, settle_quadrant (own row) | at most 2 deg | 0.64, 0.21 | 0.58, 0.25 | 1.25, 0.18 |
-| power | at most 36 mW | 33.0 | | |
-| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.266, 3.407, 0.371 | 1.223, 3.232, 0.377 | 1.291, 3.585, 0.358 |
-| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 130.6 / 132.2 / 124.0 | 125.4 / 128.0 / 121.6 | 136.0 / 135.1 / 121.8 |
-| model, largest error against the chain over the codes at 28 GHz | at most 3 deg | 1.09 | | |
-| logic_bench, logic_reset | 0 | 0, 0 | | |
-| logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant (unmet at 29.5 GHz, listed) | at least 90 deg | 93.4 / 94.0 / 84.3 | 91.2 / 91.2 / 82.1 | 94.2 / 94.8 / 83.8 |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 74.3 / 83.2 / 89.5 | 72.7 / 81.4 / 87.6 | 75.8 / 84.2 / 90.3 |
+| phase_step (unmet at ff_hot, listed), phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.61, 1.27 | 4.78, 0.90 | 8.18, 0.64 |
+| out_swing, swing_flatness (unmet, listed) at 28 GHz | at least 300 mVpp, at most 3 dB | 371, 3.20 | 316, 3.43 | 385, 3.27 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 65.3 / 61.8 / 59.0 | 69.9 / 46.5 / 37.0 | 39.6 / 47.7 / 67.0 |
+| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 121.7 / 118.3 / 102.6 | 117.7 / 114.9 / 102.2 | 124.9 / 119.6 / 95.6 |
 
-Outside CI, 100 mismatch samples of image rejection at tt and 28 GHz give 30.1 dB at worst (`make mismatch`, doc/mismatch.rst), and every crossing of the specification's ranges holds the rows it was run against (`make crossings` on these netlists, doc/crossings.rst). The stress bench also prints npn_min_vce_v, which reaches -0.145 V at ss_cold on the quadrant selector's off pairs, whose emitters float (doc/failures.rst). It is not a row and stands in signoff/pending. So do the stretch row phase_range_band, which holds 90 degrees only at 25.75 GHz and only at tt and ff_hot (68.1 degrees at worst), and the CI time, which is twice its aim.
+The redrawn core costs range. Its wiring resistance is about half an ohm on each tank node, and the chain still loses about 8 degrees at 28 GHz to resistance (102.2 degrees for the same GDS with capacitance only), while the tank carries 28 fF of wiring against 20 fF before, which lowers code 0's resonance and shrinks the arc at 29.5 GHz. The search is in the phase range record (doc/attempts/phase_range.rst, attempts 14 to 20) and doc/failures.rst.
 
-Only a last line of `SIGNOFF PASS` is signed off. In the run above both configurations ended in `SIGNOFF PASS`: every row met, the three planted faults of the chain (q_crossed, code_bits_crossed, phase_word_order) and the layout fault of the core (cascode_gate_open) caught.
+Outside CI, the string-end and coil crossings (doc/crossings.rst) and the datasheet's curves were run on the previous drawing of the core and wait for a rerun, and the mismatch record of 100 samples (doc/mismatch.rst) is older still. The mid-code drift is recorded in doc/failures.rst: between the 0.85 ns reading window and 10 ns later codes 8, 16 and 24 move 0.72, 2.21 and 0.61 degrees at tt, and 0.06, 0.22 and 0.08 degrees when read at 8.85 ns, which CI cannot afford.
+
+Only a last line of `SIGNOFF PASS` is signed off. In the run above the core's configuration ended in `SIGNOFF PASS`: DRC, LVS, core_range with resistance at every corner, and both layout faults caught (cascode_gate_open by LVS, tank_single_cut by core_range). The chain's configuration lists phase_range, phase_step and swing_flatness in signoff/pending, with the settled code readings, the stretch row, the crossings and curves reruns and the CI time, so it can end in `SIGNOFF OPEN` at best.
 
 ## Running it
 
@@ -53,7 +48,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | The whole chain at typical: phase and swing of each quadrant at codes 0 and 31, 28 GHz (the rotate bench at tt) |
+| `make` | Draws the core, then the whole chain at typical: phase and swing of each quadrant at codes 0 and 31, 28 GHz (the rotate bench at tt) |
 | `make test` | The measurement tests, the core's layout, then `signoff run` on every configuration in signoff/ |
 
 These run by hand and are not part of CI:
@@ -65,7 +60,7 @@ These run by hand and are not part of CI:
 | `make stress-deck` | Rewrites benches/stress.sp from the netlists in blocks/ |
 | `make range-loaded` | The range bench on the schematic core with the loads the drawing was allowed (16 fF per tank node, 8 fF per cascode source) |
 | `make mismatch` | 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, written to doc/mismatch.rst |
-| `make crossings` | The shortest chain benches at the crossings of the specification's ranges, written to doc/crossings_table.rst |
+| `make crossings` | The shortest chain benches at the crossings of the specification's ranges, the string ends and vcc offset against each other, and the tank coils' L and Q, written to doc/crossings_table.rst |
 | `make model-params` | The model bench at tt, whose fitted parameters are copied to model/phase_model_tt.params for the logic bench |
 | `make curves` | Every code of every quadrant and image rejection over the band at tt, then the datasheet's plots in doc/ |
 | `make noise` | Output noise density from .noise with the LO off at three corners, an estimate for the datasheet |
@@ -87,23 +82,9 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 93550d9 in a fresh clone with an empty HOME took 3625 s on this machine's 8 cores. Its first 12 minutes shared the machine with the end of a `make curves` run. A second whole run, of commit 3793b27 (test inputs renamed, the reset test's steps merged, pending list extended), took 3824 s on an idle machine, ended in `SIGNOFF PASS` for both configurations and printed every figure exactly as the first. That is twice the 30 minutes we aim at. `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction, core_range at three corners and its layout fault) ends in under two minutes, so the chain's sets the time: 3172 s for its rows and 426 s for its faults. The benches are bound by CPU, about 430 CPU-minutes in all. The time of each bench, read from the file times of its run folders (CPU-minutes over all runs, and the longest run):
+The whole `.ci/run` of commit 1cc561e in a clean clone with an empty HOME ran for more than an hour on this machine's 8 cores, with its first 20 minutes shared with other simulations, so the 60 minute limit is missed and listed (ci_time). `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction with resistance, core_range at three corners and its two layout faults) ended in SIGNOFF PASS within the first 15 minutes of that run. The chain's sets the time. Its runs start side by side in eight slots, and the benches cut into parts (codes in 8, stress and settle in 4, rotate and irr_drive in 2) start more ngspice processes than that, so the machine is oversubscribed for most of the run. The wall time of each run, read from the file times of its run folders, is longest for rotate and range (15 and 14 minutes) while everything shares the machine.
 
-| Bench | Runs | CPU-minutes | Longest run (min) |
-|---|---|---|---|
-| irr (30 of them mismatch samples) | 39 | 120.3 | 4.1 |
-| range | 18 | 86.4 | 7.3 |
-| stress | 3 | 54.0 | 19.2 |
-| settle | 3 | 40.6 | 14.3 |
-| codes | 3 | 38.7 | 14.9 |
-| rotate | 3 | 22.8 | 8.2 |
-| irr_drive | 3 | 20.0 | 8.8 |
-| model (its block runs, fit and the chain at 32 codes, four ngspice runs at a time) | 1 | about 36 (user time of a run by hand; 11.7 wall here) | 11.7 |
-| quiet | 3 | 3.8 | 1.4 |
-| flow | 1 | 1.5 | 1.5 |
-| power, logic | 1 each | under 0.5 | |
-
-The extracted core roughly doubles the cost of a chain state against the schematic core (about 30 to 35 s for a 0.85 ns state on one thread under full load). We looked for a cheaper transient. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank), so even today's 1 ps step reads about 3 degrees low. A state of 0.7 ns instead of 0.85 ns moved no figure by more than 0.06 degrees at tt but saves only about 13 %, because the operating point and the LO start-up dominate, and it was not applied.
+Two changes cut the cost of every chain state. The operating point now skips the plain Newton start, which always burned its 1000 iterations on NaN in the HBT self-heating, and retries a gmin step after 100 iterations: the same node voltages in about a fifth of the iterations, and half the time of a 0.85 ns state (19.9 s against 41.7 s at tt on the previous core). benches/parts.py cuts the long single runs into states that run side by side, so stress and settle no longer set a 15 to 20 minute critical path. Against that, resistance extraction adds about a third to a state of the chain. We looked for more. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank). The KLU solver saves 3 % of a state. The irr bench runs codes 0 and 31 where the row asks for one code, and code 31 is the worse at tt at every frequency, so dropping code 0 would save about 30 CPU-minutes; it was not applied. Reading every code settled (at 8.85 ns) would add about 410 CPU-minutes, which is why the codes still read at 0.85 ns.
 
 ## Layout of the repository
 
@@ -113,13 +94,13 @@ The extracted core roughly doubles the cost of a chain state against the schemat
 | model/ | phase_model, the real-number SystemVerilog model, and its typical parameters (generated by `make model-params`) |
 | logic/ | phase_control, the serial phase-word logic |
 | flow/ | The OpenROAD flow configuration, constraints and the script that prints slack and violations |
-| layout/ | The core's klayout.db script and the generator of its PNG |
-| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks) and measure.py, the measurement module every post script calls |
+| layout/ | The core's klayout.db script, the generator of its PNG and the wiring arithmetic |
+| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks), measure.py, the measurement module every post script calls, and parts.py, which cuts a long deck into states that run side by side |
 | benches/model/ | The model bench: its deck fragments, the phase-map testbench and model.py, which runs, fits, evaluates and compares |
 | benches/logic/ | The self-checking logic bench and the Icarus reset test, run by benches/logic.py |
 | benches/blocks/ | Block testbenches and configurations run by hand (range with layout loads, noise) |
 | signoff/ | The locked limits, biops.toml, biops_core.toml and the pending list |
-| crossings/ | The configuration that adds the crossing corners for `make crossings` |
+| crossings/ | The configuration that adds the crossing corners for `make crossings`, and the mid-code bench for the string-end cases |
 | tests/ | Tests of the measurement module and the report generators, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | tools/ | Generators: the stress deck, the tank report, the mismatch record, the crossings table and the datasheet's plots |
 | doc/ | The datasheet with its plots, design review, failures, attempts, crossings, the mismatch record, the tank measurement and the layout picture |
