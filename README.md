@@ -35,12 +35,13 @@ The figures below come from the whole sign-off run of commit 1cc561e (later comm
 | out_swing, swing_flatness (unmet, listed) at 28 GHz | at least 300 mVpp, at most 3 dB | 371, 3.20 | 316, 3.43 | 385, 3.27 |
 | irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 65.3 / 61.8 / 59.0 | 69.9 / 46.5 / 37.0 | 39.6 / 47.7 / 67.0 |
 | core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 121.7 / 118.3 / 102.6 | 117.7 / 114.9 / 102.2 | 124.9 / 119.6 / 95.6 |
-| settle, settle_quadrant (own row) | at most 2 deg | 0.86, 0.005 | not finished | not finished |
+| settle, settle_quadrant (own row) | at most 2 deg | 0.86, 0.005 | 0.78, 0.09 | 1.76, 0.03 |
+| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.246, 3.407, 0.371 | 1.208, 3.232, 0.387 | 1.268, 3.585, 0.359 |
 | power | at most 36 mW | 32.3 | | |
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
 
-The run had not finished when this was written, 82 minutes after it started: stress, settle at ss_cold and ff_hot, irr_drive, quiet, the model bench and the chain's planted faults were still running, so their rows (lv_stress, hv_stress, npn_bc_forward, settle, irr_drive, quiet, model and the faults q_crossed, code_bits_crossed and phase_word_order) have no figure from it here. Their last figures, on the previous core with capacitance-only extraction, are in the datasheet, marked "previous core".
+The run had not finished when this was written, 91 minutes after it started: irr_drive, quiet, the model bench and the chain's planted faults were still running, so their rows (irr_drive, quiet, model and the faults q_crossed, code_bits_crossed and phase_word_order) have no figure from it here. Their last figures, on the previous core with capacitance-only extraction, are in the datasheet, marked "previous core".
 
 The redrawn core costs range. Its wiring resistance is about half an ohm on each tank node, and the chain still loses about 8 degrees at 28 GHz to resistance (102.2 degrees for the same GDS with capacitance only), while the tank carries 28 fF of wiring against 20 fF before, which lowers code 0's resonance and shrinks the arc at 29.5 GHz. The search is in the phase range record (doc/attempts/phase_range.rst, attempts 14 to 20) and doc/failures.rst.
 
@@ -88,7 +89,7 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 1cc561e in a clean clone with an empty HOME ran for more than 82 minutes on this machine's 8 cores without finishing before this was written, with its first 20 minutes shared with other simulations, so the 60 minute limit is missed and listed (ci_time). `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction with resistance, core_range at three corners and its two layout faults) ended in SIGNOFF PASS within the first 15 minutes of that run. The chain's sets the time. Its runs start side by side in eight slots, and the benches cut into parts (codes in 8, stress and settle in 4, rotate and irr_drive in 2) start more ngspice processes than that, so the machine is oversubscribed for most of the run. The wall time of each run, read from the file times of its run folders, is longest for rotate and range (15 and 14 minutes) while everything shares the machine.
+The whole `.ci/run` of commit 1cc561e in a clean clone with an empty HOME ran for more than 91 minutes on this machine's 8 cores without finishing before this was written, with its first 20 minutes shared with other simulations, so the 60 minute limit is missed and listed (ci_time). `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction with resistance, core_range at three corners and its two layout faults) ended in SIGNOFF PASS within the first 15 minutes of that run. The chain's sets the time. Its runs start side by side in eight slots, and the benches cut into parts (codes in 8, stress and settle in 4, rotate and irr_drive in 2) start more ngspice processes than that, so the machine is oversubscribed for most of the run. The wall time of each run, read from the file times of its run folders, is longest for rotate and range (15 and 14 minutes) while everything shares the machine.
 
 Two changes cut the cost of every chain state. The operating point now skips the plain Newton start, which always burned its 1000 iterations on NaN in the HBT self-heating, and retries a gmin step after 100 iterations: the same node voltages in about a fifth of the iterations, and half the time of a 0.85 ns state (19.9 s against 41.7 s at tt on the previous core). benches/parts.py cuts the long single runs into states that run side by side, so stress and settle no longer set a 15 to 20 minute critical path. Against that, resistance extraction adds about a third to a state of the chain. We looked for more. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank). The KLU solver saves 3 % of a state. The irr bench runs codes 0 and 31 where the row asks for one code, and code 31 is the worse at tt at every frequency, so dropping code 0 would save about 30 CPU-minutes; it was not applied. Reading every code settled (at 8.85 ns) would add about 410 CPU-minutes, which is why the codes still read at 0.85 ns.
 
