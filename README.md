@@ -38,10 +38,12 @@ The figures below come from the whole sign-off run of commit 1cc561e (later comm
 | settle, settle_quadrant (own row) | at most 2 deg | 0.86, 0.005 | 0.78, 0.09 | 1.76, 0.03 |
 | lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.246, 3.407, 0.371 | 1.208, 3.232, 0.387 | 1.268, 3.585, 0.359 |
 | power | at most 36 mW | 32.3 | | |
+| irr_drive (own row) at 24.25 / 27 GHz, 400 and 600 mVpp | at least 25 dB | 48.5 / 57.8 (29.5 GHz not finished) | | |
+| quiet (own row) | at most 10 mV | 0.004 | 0.003 | 0.003 |
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
 
-The run had not finished when this was written, 91 minutes after it started: irr_drive, quiet, the model bench and the chain's planted faults were still running, so their rows (irr_drive, quiet, model and the faults q_crossed, code_bits_crossed and phase_word_order) have no figure from it here. Their last figures, on the previous core with capacitance-only extraction, are in the datasheet, marked "previous core".
+The run had not finished when this was written, 91 minutes after it started: irr_drive at 29.5 GHz, the model bench and the chain's planted faults were still running, so the model row and the faults q_crossed, code_bits_crossed and phase_word_order have no figure from it here. Their last figures, on the previous core with capacitance-only extraction, are in the datasheet, marked "previous core".
 
 The redrawn core costs range. Its wiring resistance is about half an ohm on each tank node, and the chain still loses about 8 degrees at 28 GHz to resistance (102.2 degrees for the same GDS with capacitance only), while the tank carries 28 fF of wiring against 20 fF before, which lowers code 0's resonance and shrinks the arc at 29.5 GHz. The search is in the phase range record (doc/attempts/phase_range.rst, attempts 14 to 20) and doc/failures.rst.
 
