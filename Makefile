@@ -12,7 +12,7 @@ SIM_JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test unit signoff layout layout-png tank stress-deck range-loaded mismatch crossings model-params curves noise clean
+.PHONY: all test unit signoff layout layout-png tank settled stress-deck range-loaded mismatch convergence crossings model-params curves noise bench-time clean
 
 # the chain configuration simulates the drawn core, so a fresh clone draws it first
 all: layout
@@ -38,7 +38,7 @@ signoff: layout
 # tank f0 and Q against vtune at three corners, then the table and plot in doc/
 tank:
 	@mkdir -p build/tank
-	signoff sim signoff/biops.toml tank --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tank/run \
+	signoff sim benches/blocks/tank.toml tank --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tank/run \
 	  | tee build/tank/run.log
 	@for corner in $(CORNERS); do \
 	  cp build/tank/run/spec/tank/$$corner/tank_table.txt build/tank/$$corner.txt || exit 1; \
@@ -56,6 +56,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/biops_core_png.py build/layout/biops_core.gds doc/biops_core_layout.png
+
+# codes 0, 8, 16, 24 and 31 run 20 ns at three corners, then the reading-time check in doc/settled.rst
+settled: layout
+	signoff sim benches/blocks/settled.toml settled --corner $(subst $(space),$(comma),$(CORNERS)) --out build/settled \
+	  | tee build/settled.log
+	$(PYTHON) tools/settled_report.py build/settled doc/settled.rst
 
 stress-deck:
 	$(PYTHON) tools/stress_deck.py
@@ -91,6 +97,10 @@ mismatch:
 	signoff sim signoff/biops.toml irr -j $(SIM_JOBS) --corner tt --samples 100 --at flo_ghz=28 --out build/mismatch \
 	  | tee build/mismatch.log
 	$(PYTHON) tools/mismatch_report.py build/mismatch doc/mismatch.rst
+
+# every chain bench against itself at half its transient step (two CPU-hours), into doc/convergence.rst
+convergence: layout
+	$(PYTHON) tools/convergence.py
 
 # the specification's ranges pulled apart, once outside CI
 # CROSSINGS_OUT and CROSSING_FLAGS (for example --schematic) send a rerun elsewhere or onto the schematic core.
@@ -133,6 +143,10 @@ crossings:
 	$(CROSSING) stress --corner ff_hot --at tank_q=$(TANK_Q) --out $(CROSSINGS_OUT)/coil_q_stress \
 	  | tee $(CROSSINGS_OUT)/coil_q_stress.log
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_OUT) doc/crossings_table.rst
+
+# CPU-minutes and wall time of each bench from the last make signoff, for the README
+bench-time:
+	$(PYTHON) tools/bench_time.py --markdown build/bench_time.md
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -19,6 +20,7 @@ RESET_BENCH = ROOT / "benches" / "logic" / "phase_control_reset_tb.sv"
 BENCH_SUMMARY = re.compile(r"logic bench: (\d+) updates, (\d+) checks, (\d+) failures")
 RESET_SUMMARY = re.compile(r"reset test: (\d+) checks, (\d+) unknown bits, (\d+) wrong bits")
 SIMULATOR_ERROR = re.compile(r"^\s*(FATAL|ERROR|VVP error|Error)", re.MULTILINE)
+RUNS = []
 
 
 class LogicError(Exception):
@@ -67,6 +69,7 @@ def parse_reset(text):
 
 
 def run(command, work, log_name):
+    RUNS.append(command[0])
     result = subprocess.run([str(part) for part in command], cwd=work, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     log = work / log_name
@@ -119,6 +122,9 @@ def main(argv=None):
     except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+    finally:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"logic: {len(RUNS)} Icarus runs, {children.ru_utime + children.ru_stime:.1f} s of CPU", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0

@@ -364,10 +364,13 @@ def bench_rotate(folder, options):
             lags[q, code] = lag
             swings[q, code] = 2000 * amplitude
 
+    # Lags are given from quadrant 0 at code 0: the chain's whole delay moves with the
+    # integration step far more than the phase between states does.
     figures = [("covered_deg", covered_deg(lags))]
     for code in END_CODES:
         for q in QUADRANTS:
-            figures.append((f"lag_q{q}_c{code}_deg", lags[q, code]))
+            if (q, code) != (0, END_CODES[0]):
+                figures.append((f"lag_q{q}_c{code}_from_q0_c0_deg", wrap360(lags[q, code] - lags[0, END_CODES[0]])))
             figures.append((f"swing_q{q}_c{code}_mvpp", swings[q, code]))
     return figures
 

@@ -13,6 +13,8 @@ import subprocess
 import sys
 import time
 
+import slots
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # control commands that may stand before the first state and are kept in every part
@@ -208,8 +210,8 @@ def write_part(folder, name, title, netlist, params, preamble, chosen):
 
 def run_part(folder, deck):
     log = deck[:-3] + ".log"
-    started = time.monotonic()
-    with open(log, "w") as handle:
+    with slots.slot(), open(log, "w") as handle:
+        started = time.monotonic()
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

@@ -16,7 +16,7 @@ foreach q 0 1
     alterparam quad=$q
     alterparam code=$c
     reset
-    tran 1p 2n 0 2p
+    tran 1p 2n 0 1p
     let out = v(out_p)-v(out_n)
     wrdata quiet_q{$q}_c{$c}.txt out
   end

@@ -16,7 +16,7 @@ save lo_src_p lo_src_n out_p out_n quad0 quad1
 foreach c 0 31
   alterparam code=$c
   reset
-  tran 1p 10n 0 1p
+  tran 0.75p 10n 0 0.75p
   let ref = v(lo_src_p)-v(lo_src_n)
   let out = v(out_p)-v(out_n)
   wrdata rotate_code{$c}.txt ref out quad0 quad1

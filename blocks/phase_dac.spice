@@ -9,34 +9,37 @@
 * Segments are spaced so that phase is near-linear in code: the phase moves fastest
 * between vcc + 0.55 V and vcc + 0.8 V, where the cascodes leave saturation, and
 * that window shifts by about 70 mV over the corners. 20u wide: rhigh near 1360 ohm/sq.
-XRS01 vrefl tap01 gnd rhigh w=20u l=13.949u
-XRS02 tap01 tap02 gnd rhigh w=20u l=4.411u
-XRS03 tap02 tap03 gnd rhigh w=20u l=2.689u
-XRS04 tap03 tap04 gnd rhigh w=20u l=2.101u
-XRS05 tap04 tap05 gnd rhigh w=20u l=1.768u
-XRS06 tap05 tap06 gnd rhigh w=20u l=1.595u
-XRS07 tap06 tap07 gnd rhigh w=20u l=1.437u
-XRS08 tap07 tap08 gnd rhigh w=20u l=1.376u
-XRS09 tap08 tap09 gnd rhigh w=20u l=1.343u
-XRS10 tap09 tap10 gnd rhigh w=20u l=1.323u
-XRS11 tap10 tap11 gnd rhigh w=20u l=1.317u
-XRS12 tap11 tap12 gnd rhigh w=20u l=1.280u
-XRS13 tap12 tap13 gnd rhigh w=20u l=1.283u
-XRS14 tap13 tap14 gnd rhigh w=20u l=1.291u
-XRS15 tap14 tap15 gnd rhigh w=20u l=1.257u
-XRS16 tap15 tap16 gnd rhigh w=20u l=1.204u
-XRS17 tap16 tap17 gnd rhigh w=20u l=1.197u
-XRS18 tap17 tap18 gnd rhigh w=20u l=1.187u
-XRS19 tap18 tap19 gnd rhigh w=20u l=1.144u
-XRS20 tap19 tap20 gnd rhigh w=20u l=1.084u
-XRS21 tap20 tap21 gnd rhigh w=20u l=1.065u
-XRS22 tap21 tap22 gnd rhigh w=20u l=1.002u
+* The lowest 142 mV is split in two, because at ff_hot the cascodes already leave
+* saturation there and code 0 to 1 stepped 8.2 deg. Two short segments near the
+* top, where every corner steps under 3 deg, are merged to keep 31.
+XRS01 vrefl tap01 gnd rhigh w=20u l=6.974u
+XRS02 tap01 tap02 gnd rhigh w=20u l=6.975u
+XRS03 tap02 tap03 gnd rhigh w=20u l=4.411u
+XRS04 tap03 tap04 gnd rhigh w=20u l=2.689u
+XRS05 tap04 tap05 gnd rhigh w=20u l=2.101u
+XRS06 tap05 tap06 gnd rhigh w=20u l=1.768u
+XRS07 tap06 tap07 gnd rhigh w=20u l=1.595u
+XRS08 tap07 tap08 gnd rhigh w=20u l=1.437u
+XRS09 tap08 tap09 gnd rhigh w=20u l=1.376u
+XRS10 tap09 tap10 gnd rhigh w=20u l=1.343u
+XRS11 tap10 tap11 gnd rhigh w=20u l=1.323u
+XRS12 tap11 tap12 gnd rhigh w=20u l=1.317u
+XRS13 tap12 tap13 gnd rhigh w=20u l=1.280u
+XRS14 tap13 tap14 gnd rhigh w=20u l=1.283u
+XRS15 tap14 tap15 gnd rhigh w=20u l=1.291u
+XRS16 tap15 tap16 gnd rhigh w=20u l=1.257u
+XRS17 tap16 tap17 gnd rhigh w=20u l=1.204u
+XRS18 tap17 tap18 gnd rhigh w=20u l=1.197u
+XRS19 tap18 tap19 gnd rhigh w=20u l=1.187u
+XRS20 tap19 tap20 gnd rhigh w=20u l=1.144u
+XRS21 tap20 tap21 gnd rhigh w=20u l=1.084u
+XRS22 tap21 tap22 gnd rhigh w=20u l=1.065u
 XRS23 tap22 tap23 gnd rhigh w=20u l=1.002u
-XRS24 tap23 tap24 gnd rhigh w=20u l=1.033u
-XRS25 tap24 tap25 gnd rhigh w=20u l=1.038u
-XRS26 tap25 tap26 gnd rhigh w=20u l=1.157u
-XRS27 tap26 tap27 gnd rhigh w=20u l=1.242u
-XRS28 tap27 tap28 gnd rhigh w=20u l=1.723u
+XRS24 tap23 tap24 gnd rhigh w=20u l=1.002u
+XRS25 tap24 tap25 gnd rhigh w=20u l=1.033u
+XRS26 tap25 tap26 gnd rhigh w=20u l=1.038u
+XRS27 tap26 tap27 gnd rhigh w=20u l=1.157u
+XRS28 tap27 tap28 gnd rhigh w=20u l=2.965u
 XRS29 tap28 tap29 gnd rhigh w=20u l=2.465u
 XRS30 tap29 tap30 gnd rhigh w=20u l=4.620u
 XRS31 tap30 vrefh gnd rhigh w=20u l=12.947u
@@ -167,8 +170,10 @@ XD4NB bitb4 yb4 gnd gnd sg13_hv_nmos w=12u l=0.6u
 * PMOS tree, level 1 at the string, level 5 at the root
 * A tap that is selected has its gates at gnd. Over 1.68 to 2.58 V a PMOS with its
 * gate at gnd has 1 V or more of overdrive, while an NMOS with its gate at vddh fades
-* toward the top of the string, so the tree is PMOS only. 16u each: about 0.6 kohm,
-* 3 kohm through five levels.
+* toward the top of the string, so the tree is PMOS only.
+* 16u each: about 0.6 kohm, 3 kohm through five levels. Wider devices do not settle vtune
+* faster, because their junctions add as much capacitance as their channels take away
+* resistance, and a full-scale step then settles slower (design failures).
 XT1L00 t1_00 bit0 vrefl vwell sg13_hv_pmos w=16u l=0.5u ng=2
 XT1H00 t1_00 bitb0 tap01 vwell sg13_hv_pmos w=16u l=0.5u ng=2
 XT1L01 t1_01 bit0 tap02 vwell sg13_hv_pmos w=16u l=0.5u ng=2

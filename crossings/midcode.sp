@@ -12,7 +12,7 @@ reset
 
 * read over the last 10 cycles before 8.85 ns as in the codes bench, because vtune is
 * still recovering from the cascode gates' charge at 0.85 ns
-tran 1p 8.85n 8.45n 1p
+tran 0.75p 8.85n 8.45n 0.75p
 let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 let tune = v(xdut.vtune)-v(vcc)

@@ -65,12 +65,14 @@ The first run of the layout script failed eight rule groups of the kit's deck. n
 Quadrant step read against a short static run
 ---------------------------------------------
 
-The first quadrant-step figure of the settle bench was 2.23 degrees at tt (schematic) and missed its 2 degree limit. The error did not come from the step. At code 16 the chain's own lag drifts by 2 to 2.3 degrees between 0.85 ns and 10.8 ns after the operating point, while vtune moves by about 4 mV, and a 10.8 ns static run at quadrant 0 drifts exactly as one at quadrant 2 does. At codes 0 and 31 the drift is 0.2 degrees or less, so the code steps never showed it. Fix: the quadrant step's static run lasts as long as the step run and is read over the same window, which gave 0.41 degrees at tt. The codes bench still reads every code at 0.85 ns, so its mid codes are about 2 degrees short of their value 10 ns later. This is left open (see Mid codes read before vtune settles).
+The first quadrant-step figure of the settle bench was 2.23 degrees at tt (schematic) and missed its 2 degree limit. The error did not come from the step. At code 16 the chain's own lag drifts by 2 to 2.3 degrees between 0.85 ns and 10.8 ns after the operating point, while vtune moves by about 4 mV, and a 10.8 ns static run at quadrant 0 drifts exactly as one at quadrant 2 does. At codes 0 and 31 the drift is 0.2 degrees or less, so the code steps never showed it. Fix: the quadrant step's static run lasts as long as the step run and is read over the same window, which gave 0.41 degrees at tt. The codes bench then still read every code at 0.85 ns, which is mended since (see Mid codes read before vtune settles).
 
 Gear at a 1 ps step damps the tank
 ----------------------------------
 
-The range at 29.5 GHz and tt reads 95.6 degrees at a 1 ps maximum step, 98.1 at 0.5 ps and 98.6 at 0.25 ps, but 80.8 at 2 ps and 56.2 at 4 ps (scratch copies of the range deck, extracted core). The integration method damps the high-Q tank and lowers its effective Q, which shrinks the arc. Every chain figure at 1 ps is therefore about 3 degrees pessimistic on range, while image rejection moves by less than 0.02 degrees of quadrature error. We keep 1 ps, because a larger step moves the range by far more than 0.2 degrees and a smaller one doubles the run time. This is open.
+The range at 29.5 GHz and tt reads 95.6 degrees at a 1 ps maximum step, 98.1 at 0.5 ps and 98.6 at 0.25 ps, but 80.8 at 2 ps and 56.2 at 4 ps (scratch copies of the range deck, extracted core). The integration method damps the high-Q tank and lowers its effective Q, which shrinks the arc. Every chain figure at 1 ps is therefore about 3 degrees pessimistic on range, while image rejection moves by less than 0.02 degrees of quadrature error.
+
+On the core redrawn with resistance the same comparison at 29.5 GHz and tt gave 84.34 degrees with gear at 1 ps, and 87.92, 88.53 and 88.68 degrees with trap at 1, 0.5 and 0.25 ps (scratch copies of the range deck, commit 4b8294c). Trap converges as the square of the step and costs no more per step than gear. Its error in the chain's whole delay is larger than in the arc: the lag of quadrant 0 at code 0 moves 1.9 degrees from 1 to 0.5 ps. Fix: every bench runs with method=trap, at 0.75 ps where it reads phase between states at 28 GHz and above or swing (range, codes, rotate, stress, core_range) and at 1 ps where its figures are differences that converge there (irr, irr_drive, settle, power, quiet, model). The rotate bench gives its lags from quadrant 0 at code 0 instead of from the LO. The comparison of every bench with itself at half its step is in doc/convergence.rst.
 
 Cascode overstress at power-up with a reference missing
 -------------------------------------------------------
@@ -197,4 +199,18 @@ degrees and a time constant of about 8 ns, and a tree four times wider lowers th
 resistance but slows the DAC's own corner from 61 to 38 MHz. Reading every code at 8.85 ns
 settles the figures (phase_step 4.81, phase_monotonic 1.84 degrees at tt on the previous drawing,
 model error 1.14 degrees) but costs about 410 CPU-minutes more in CI, eight times the codes bench
-and four times the model bench. This is open and listed.
+and four times the model bench.
+
+On the redrawn core we tried the tree once more. Levels 2 to 5 and the root switch two and four
+times wider bring the output resistance at code 16 from 4.6 to 2.7 kohm and halve the drift (0.66
+against 1.37 degrees from 0.85 to 10.85 ns, tt, trap at 0.75 ps). Their junctions add 1.1 pF,
+though, so the DAC's capacitance below 10 MHz grows from 0.55 to 1.68 pF and its time constant
+from 2.5 to 4.6 ns (ac runs of the DAC alone at code 16). A full-scale step from code 31 to 0 then
+reads 2.16 degrees after 10 ns at ff_hot and misses the settle row, so the tree stays at 16 um.
+
+Fix: the codes bench and the model's chain reference read the last 10 cycles before 6.85 ns.
+Codes 8, 16 and 24 then agree with a reading 10 ns later within 0.25 degrees at every corner
+(doc/settled.rst, `make settled`); codes 0 and 31 move less than 0.05 degrees. The model's
+front-end runs are still read at 0.85 ns, but each grid point now stands at the vtune measured
+over its reading window rather than at its tap, so the tank's parameters belong to the gate
+voltage they were read at. The later reading costs about 80 CPU-minutes more in CI.

@@ -6,7 +6,7 @@ The phase range of BIOPS rests on one figure: how far the cascodes retune the ta
 How it is measured
 ------------------
 
-The tank bench (benches/tank.sp, run by ``make tank``) drives phase_shifter with output_buffer, the two coils and the 70 fF mixer load from a source that copies the quadrant selector's output: DC at vcc - 0.2 V through the selector's 135 ohm load. vtune is stepped from vcc to vcc + 1.1 V and the LO from 20 to 38 GHz. Each point is a transient from its own operating point, and the tank voltage is compared with the drive over 10 settled cycles by a discrete Fourier sum. For each vtune the complex response is fitted to a parallel resonance with a fixed delay, gain exp(-j w delay) / (1 + j Q (f/f0 - f0/f)), which gives f0 and the loaded Q. The capacitance per side is 1/((2 pi f0)^2 L) with L = 200 pH. The table and plot are from ``make tank`` on the committed netlists (commit 8ca0828), with the drawn core extracted (capacitance only). The drive here is larger than the selector's real one (0.25 V per side through 135 ohm), and vtune comes through no resistance, so code 0 sits about 1 GHz lower than in the model bench, which drives the core from the front end and feeds vtune through the DAC's own output impedance (the datasheet's tank plot, doc/datasheet.rst: f0 from 33.0 to 23.2 GHz and a loaded Q of 4.5 to 7.7).
+The tank bench (benches/blocks/tank.sp, run by ``make tank``) drives phase_shifter with output_buffer, the two coils and the 70 fF mixer load from a source that copies the quadrant selector's output: DC at vcc - 0.2 V through the selector's 135 ohm load. vtune is stepped from vcc to vcc + 1.1 V and the LO from 20 to 38 GHz. Each point is a transient from its own operating point, and the tank voltage is compared with the drive over 10 settled cycles by a discrete Fourier sum. For each vtune the complex response is fitted to a parallel resonance with a fixed delay, gain exp(-j w delay) / (1 + j Q (f/f0 - f0/f)), which gives f0 and the loaded Q. The capacitance per side is 1/((2 pi f0)^2 L) with L = 200 pH. The table and plot are from ``make tank`` on the committed netlists (commit 8ca0828), with the drawn core extracted (capacitance only). The drive here is larger than the selector's real one (0.25 V per side through 135 ohm), and vtune comes through no resistance, so code 0 sits about 1 GHz lower than in the model bench, which drives the core from the front end and feeds vtune through the DAC's own output impedance (the datasheet's tank plot, doc/datasheet.rst: f0 from 33.0 to 23.2 GHz and a loaded Q of 4.5 to 7.7).
 
 What we found
 -------------

@@ -12,6 +12,18 @@ fail() {
   exit 1
 }
 
+# CPU of the script and of every process it waited for, printed also when it stops early.
+# times must run in this shell, since a subshell starts with no children's time.
+cpu_time() {
+  local usage
+  usage=$(mktemp)
+  times >"$usage"
+  awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } }
+       END { printf "flow: %.0f s of CPU\n", total }' "$usage" >&2 || true
+  rm -f "$usage"
+}
+trap cpu_time EXIT
+
 for file in "$root/logic/phase_control.sv" "$root/flow/config.mk" "$root/flow/phase_control.sdc" "$flow_home/Makefile"; do
   [[ -f $file ]] || fail "missing $file"
 done

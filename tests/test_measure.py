@@ -240,9 +240,12 @@ def test_cli_rotate(tmp_path):
     code, figures, stderr = run_cli(tmp_path, "rotate")
     assert code == 0, stderr
     assert figures["covered_deg"] == pytest.approx(345, abs=0.1)
+    assert "lag_q0_c0_from_q0_c0_deg" not in figures
     for q in range(4):
         for end in (0, 31):
-            assert figures[f"lag_q{q}_c{end}_deg"] == pytest.approx(rotate_lag(q, end), abs=0.1)
+            if (q, end) != (0, 0):
+                relative = (rotate_lag(q, end) - rotate_lag(0, 0)) % 360
+                assert figures[f"lag_q{q}_c{end}_from_q0_c0_deg"] == pytest.approx(relative, abs=0.1)
             assert figures[f"swing_q{q}_c{end}_mvpp"] == pytest.approx(2000 * rotate_amplitude(q, end), rel=0.005)
 
 

@@ -18,14 +18,15 @@ TERMINALS = {"sg13_lv_nmos": ("lv", "dgs"), "sg13_lv_pmos": ("lv", "dgs"),
 PASSIVES = {"cap_cmim", "rppd", "rhigh", "rsil", "coil"}
 LO_VPP = 0.6
 LO_NS = 0.85
+STEP_PS = 0.75
 
 # each end code across its own tank resonance (about 35 GHz at code 0, 23 GHz at code 31) and the band edges
 SWEEPS = {0: [24.25, 29.5, 33, 35, 37, 39], 31: [20, 21.5, 23, 24.25, 29.5]}
 
 # Mid codes at the LO frequency where their own tank resonates, so the tank swing
-# and the output-buffer bases are at their largest: code 29 near 24.25 GHz, code 15
-# near 28 GHz and code 11 near 29.5 GHz (tank f0 against vtune at tt, string taps).
-RESONANT = [(29, 24.25), (15, 28), (11, 29.5)]
+# and the output-buffer bases are at their largest: code 29 near 24.25 GHz, code 16
+# near 28 GHz and code 12 near 29.5 GHz (tank f0 against vtune at tt, string taps).
+RESONANT = [(29, 24.25), (16, 28), (12, 29.5)]
 
 # Full-scale code steps at code 31's own resonance, where the cascode gate to drain
 # is highest. The closing lines move about 2 ns after the pins and the opening lines
@@ -130,7 +131,7 @@ def lo_part(lets, names):
     states = [(code, ghz) for code, band in SWEEPS.items() for ghz in band] + RESONANT
     for code, ghz in states:
         out += [f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
-                "reset", f"tran 1p {LO_NS}n 0 1p", *lets,
+                "reset", f"tran {STEP_PS}p {LO_NS}n 0 {STEP_PS}p", *lets,
                 f"wrdata stress_lo_c{code}_f{ghz_label(ghz)}.txt " + " ".join(names), ""]
     return out, len(states) * LO_NS
 
@@ -140,7 +141,7 @@ def step_part(lets, names):
            f"alterparam drive={LO_VPP}", f"alterparam flo_ghz={STEP_GHZ}", f"alterparam step_at={STEP_AT_NS}n"]
     for start, final in STEPS:
         out += [f"alterparam code={start}", f"alterparam step_to={final}",
-                "reset", f"tran 1p {STEP_NS}n 0 1p", *lets,
+                "reset", f"tran {STEP_PS}p {STEP_NS}n 0 {STEP_PS}p", *lets,
                 f"wrdata stress_step_c{start}_c{final}.txt " + " ".join(names), ""]
     out += ["alterparam step_to=-1", ""]
     return out, len(STEPS) * STEP_NS

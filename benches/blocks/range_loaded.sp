@@ -18,7 +18,7 @@ foreach q 0 1 2 3
     alterparam quad=$q
     alterparam code=$c
     reset
-    tran 1p 0.85n 0 1p
+    tran 0.75p 0.85n 0 0.75p
     let ref = v(lo_src_p)-v(lo_src_n)
     let out = v(out_p)-v(out_n)
     wrdata range_q{$q}_c{$c}.txt ref out

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
+import slots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FIT_GHZ = (23.5, 25.0, 26.5, 28.0, 29.5, 31.0)
@@ -28,6 +29,9 @@ QUADRANTS = (0, 1, 2, 3)
 CODES = tuple(range(32))
 CYCLES = 10
 JOBS = 4
+# The cascode gates take charge from vtune as the tank swing builds, and the DAC gives it back
+# over several ns, so the chain reference is read as late as the codes bench reads.
+CHAIN_STOP_NS = 6.85
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
@@ -79,24 +83,30 @@ def write_deck(folder, name, title, fragments, control):
     return path
 
 
-def transient_states(states, saves, columns, stop_ns=0.85):
+def transient_states(states, saves, columns, step_ps, stop_ns=0.85):
     """Control lines for one transient per state, each written to its own wrdata file."""
     lines = ["save " + " ".join(saves)]
     for filename, params in states:
         lines += [f"alterparam {name}={value}" for name, value in params]
-        lines += ["reset", f"tran 1p {stop_ns}n 0 1p"]
+        lines += ["reset", f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p"]
         lines += [f"let {name} = {expression}" for name, expression in columns]
         lines.append(f"wrdata {filename} " + " ".join(name for name, _ in columns))
     return lines
 
 
+CPU_SECONDS = []
+
+
 def run_ngspice(folder, deck):
     log = deck[:-3] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {os.path.basename(deck)} (exit {result.returncode}), see {log}")
+    with slots.slot(), open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {os.path.basename(deck)} (exit {returncode}), see {log}")
     with open(log) as handle:
         text = handle.read()
     for marker in ("Error", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted"):
@@ -147,7 +157,7 @@ def dac_output(folder):
     return taps, outputs
 
 
-def front_decks(folder, taps, outputs):
+def front_decks(folder, taps, outputs, step_ps):
     """Quadrant 0 at every grid tap, and quadrants 1 to 3 at the middle tap, each at every fit frequency."""
     def tune(code):
         resistance, capacitance = outputs[code]
@@ -160,25 +170,26 @@ def front_decks(folder, taps, outputs):
     for quad in QUADRANTS[1:]:
         for ghz in FIT_GHZ:
             states.append((f"front_q{quad}_c{MID_CODE}_f{ghz}.txt", [("quad", quad), ("flo_ghz", ghz)] + tune(MID_CODE)))
-    saves = ["lo_src_p", "lo_src_n", "sel_p", "sel_n", "tank_p", "tank_n", "out_p", "out_n"]
+    saves = ["lo_src_p", "lo_src_n", "sel_p", "sel_n", "tank_p", "tank_n", "out_p", "out_n", "vtune"]
     columns = [("ref", "v(lo_src_p)-v(lo_src_n)"), ("sel", "v(sel_p)-v(sel_n)"),
-               ("tank", "v(tank_p)-v(tank_n)"), ("out", "v(out_p)-v(out_n)")]
+               ("tank", "v(tank_p)-v(tank_n)"), ("out", "v(out_p)-v(out_n)"), ("tune", "v(vtune)")]
     decks = []
     for index, part in enumerate(split(states, JOBS)):
-        control = transient_states(part, saves, columns)
+        control = transient_states(part, saves, columns, step_ps)
         decks.append(write_deck(folder, f"front_{index}", "BIOPS model: front end into the core",
                                 [os.path.join(HERE, "front.spice")], control))
     return decks
 
 
-def chain_decks(folder):
+def chain_decks(folder, step_ps):
     sources = chain_fragment(folder)
     pins = os.path.join(BENCHES, "quad_pins.spice")
     states = [(f"chain_c{code}.txt", [("code", code), ("quad", 0), ("flo_ghz", CHAIN_GHZ)]) for code in CODES]
     columns = [("ref", "v(lo_src_p)-v(lo_src_n)"), ("out", "v(out_p)-v(out_n)")]
     decks = []
     for index, part in enumerate(split(states, JOBS)):
-        control = transient_states(part, ["lo_src_p", "lo_src_n", "out_p", "out_n"], columns)
+        control = transient_states(part, ["lo_src_p", "lo_src_n", "out_p", "out_n"], columns, step_ps,
+                                   CHAIN_STOP_NS)
         decks.append(write_deck(folder, f"chain_{index}", "BIOPS model: extracted chain at every code",
                                 [sources, pins], control))
     return decks
@@ -198,6 +209,18 @@ def phasors(folder, filename, names, ghz):
             raise MeasureError(f"{filename}: no signal on {name}")
         result[name] = amplitude * np.exp(1j * (angle - reference[1]))
     return result
+
+
+def window_mean(folder, filename, name, ghz):
+    """Mean of one column over the same last whole cycles that the phasors are read on."""
+    wave = measure.load(folder, filename, (name,))
+    t = wave["time"]
+    start = t[-1] - CYCLES / (ghz * 1e9)
+    if start < t[0]:
+        raise MeasureError(f"{filename}: shorter than {CYCLES} cycles at {ghz} GHz")
+    times = t[t >= start]
+    values = wave[name][t >= start]
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0]))
 
 
 def lag_of(ratio):
@@ -319,8 +342,13 @@ def fit_parameters(folder, taps):
         offset -= 360.0 * round((offset - fit["offset_deg"]) / 360.0)
         fit["offset_deg"] = offset
         fit["delay_ps"] = math.degrees(slope) / 0.36
+        # The grid point stands at the vtune that the core had while it was read, which is still
+        # short of the tap by the gate charge that the DAC's output has not yet given back.
+        grid_v = float(np.mean([window_mean(folder, f"front_q0_c{code}_f{ghz}.txt", "tune", ghz)
+                                for ghz in FIT_GHZ]))
+        fit["grid_v"] = grid_v
         grid_rows.append((code, fit))
-        params += [("grid_v", index, 0, taps[code]), ("grid_f0_ghz", index, 0, fit["f0_ghz"]),
+        params += [("grid_v", index, 0, grid_v), ("grid_f0_ghz", index, 0, fit["f0_ghz"]),
                    ("grid_q", index, 0, fit["q"]), ("grid_delay_ps", index, 0, fit["delay_ps"]),
                    ("grid_offset_deg", index, 0, fit["offset_deg"]), ("grid_gain", index, 0, fit["gain"])]
 
@@ -390,7 +418,8 @@ def chain_lags(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--step-ps", type=float, default=1.0, help="largest transient step in ps (default 1)")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -400,7 +429,7 @@ def main(argv=None):
     try:
         spiceinit(folder)
         taps, outputs = dac_output(folder)
-        decks = front_decks(folder, taps, outputs) + chain_decks(folder)
+        decks = front_decks(folder, taps, outputs, args.step_ps) + chain_decks(folder, args.step_ps)
         run_all(folder, decks)
 
         params, grid_rows, buffer = fit_parameters(folder, taps)
@@ -419,7 +448,8 @@ def main(argv=None):
             table.write(f"{code} {taps[code]:.4f} {model[0, code, CHAIN_GHZ][0]:.3f} {lags[code]:.3f} "
                         f"{errors[code]:.3f}\n")
     for code, fit in grid_rows:
-        print(f"code {code:2d}: tap {taps[code]:.4f} V, f0 {fit['f0_ghz']:.2f} GHz, Q {fit['q']:.2f}, "
+        print(f"code {code:2d}: tap {taps[code]:.4f} V, read at {fit['grid_v']:.4f} V, "
+              f"f0 {fit['f0_ghz']:.2f} GHz, Q {fit['q']:.2f}, "
               f"delay {fit['delay_ps']:.2f} ps, residual {fit['residual_deg']:.2f} deg", file=sys.stderr)
     print(f"buffer: f0 {buffer['f0_ghz']:.2f} GHz, Q {buffer['q']:.2f}, residual {buffer['residual_deg']:.2f} deg",
           file=sys.stderr)
@@ -427,6 +457,7 @@ def main(argv=None):
         print(f"code {code:2d}: model {model[0, code, CHAIN_GHZ][0]:8.3f} deg, chain {lags[code]:8.3f} deg, "
               f"error {errors[code]:6.3f} deg", file=sys.stderr)
 
+    print(f"model: {len(CPU_SECONDS)} ngspice runs, {sum(CPU_SECONDS):.0f} s of CPU", file=sys.stderr)
     print(f"max_error_deg = {max(abs(error) for error in errors):.4f}")
     print(f"rms_error_deg = {math.sqrt(sum(error * error for error in errors) / len(errors)):.4f}")
     return 0

@@ -1,5 +1,5 @@
 BIOPS tank: phase shifter with output buffer against vtune, driven at the selector's level
-.include ../blocks/biops_core.spice
+.include ../../blocks/biops_core.spice
 
 * drive as the quadrant selector delivers it: DC at vcc - 0.2 V, amplitude per side
 .param flo_ghz=28 flo={flo_ghz*1e9} lift=0.25 swing=0.25
@@ -31,7 +31,7 @@ foreach v 0 0.1 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
     alterparam lift=$v
     alterparam flo_ghz=$f
     reset
-    tran 0.5p 0.9n 0.3n 1p
+    tran 0.75p 0.9n 0.3n 0.75p
     let ref = v(in_p)-v(in_n)
     let tank = v(tank_p)-v(tank_n)
     let out = v(out_p)-v(out_n)
