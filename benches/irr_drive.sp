@@ -14,7 +14,7 @@ foreach a 400 600
       alterparam quad=$q
       alterparam code=$c
       reset
-      tran 1p 0.85n 0 1p
+      tran 0.75p 0.85n 0 0.75p
       let ref = v(lo_src_p)-v(lo_src_n)
       let out = v(out_p)-v(out_n)
       wrdata irr_a{$a}_q{$q}_c{$c}.txt ref out

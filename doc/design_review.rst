@@ -140,8 +140,8 @@ figures are in the README.
      - Cut arrays and wide straps on the tank, output, emitter, tail, gnd and vcc paths, the tank wired on TopMetal1, resistance extracted (parasitics "rc") in both configurations. The arithmetic is in layout/wiring.rst: 0.45 ohm by hand and 0.56 ohm extracted from each tank pin to its drains. The chain's range then still fell short, which led to the gate bus and the substrate tie along the cascodes (doc/failures.rst).
      - core_range on "rc" at every corner and its "c" figures in doc/layout.rst; the planted fault tank_single_cut (caught by core_range); every chain row in the sign-off run. phase_range at 29.5 GHz and swing_flatness are short and listed, with their attempts in doc/attempts/.
    * - 20: codes and the model read each code 0.85 ns after the operating point
-     - Not fixed. The cause was found: as the tank swing builds, the cascode gates take charge from vtune, which recovers through the DAC's output resistance (4.6 kohm at mid codes) with a time constant of about 3 ns. Between the 0.85 ns window and 10 ns later codes 8, 16 and 24 move 0.72, 2.21 and 0.61 degrees, and 0.06, 0.22 and 0.08 degrees when read at 8.85 ns (tt, previous drawing). The late read costs about 410 CPU-minutes more in CI, and no DAC change fits the settle row (doc/failures.rst).
-     - scratch runs of one state a code recorded in doc/failures.rst; settled_codes in signoff/pending
+     - Read settled since: see row 20 of the review of the core redrawn with resistance below.
+     - `make settled` (doc/settled.rst)
    * - 21: phase follows vtune - vcc and the string ends come from outside
      - Crossings with both string ends offset by -25, -10, +10 and +25 mV and with vcc moved against them. The datasheet states the tolerance (plus and minus 25 mV) and the phase per mV.
      - `make crossings` (string-end cases, doc/crossings.rst), run on the previous drawing of the core; the rerun on the redrawn core is listed (crossings_rerun)
@@ -151,6 +151,35 @@ figures are in the README.
    * - 23: `make` stops in a fresh clone
      - The default target builds the layout first.
      - `make` in a fresh clone
+
+Review of the core redrawn with resistance
+------------------------------------------
+
+Rows 20, 26, 27, 30 and 32 of the review of the core redrawn with resistance, with what was done
+and the run that covers each. "The sign-off run" is the whole `.ci/run` in a clean clone named in
+the README, whose figures are in its results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fix
+     - Run or row that shows it
+   * - 20: mid codes are read before vtune settles
+     - The codes bench and the model's chain reference read the last 10 LO cycles before 6.85 ns. Codes 8, 16 and 24 then agree with a reading 10 ns later within 0.25 degrees at every corner, where the 0.85 ns reading was up to 1.5 degrees short at code 16 (tt). The model's front-end runs stay at 0.85 ns, and each grid point is placed at the vtune measured while it was read. A tree two to four times wider halves the drift but adds 1.1 pF of junction to vtune and misses the settle row at ff_hot (2.16 degrees), so the tree was kept (doc/failures.rst).
+     - `make settled` (doc/settled.rst); codes and model in the sign-off run
+   * - 26: gear at a 1 ps step reads the arc low
+     - Every bench integrates with method=trap. Range, codes, rotate, stress and core_range run at 0.75 ps, the rest at 1 ps, each within its tolerance of half its step. Rotate gives its lags from quadrant 0 at code 0, because the chain's whole delay moves with the step far more than the phase between states.
+     - `make convergence` (doc/convergence.rst); every row of the sign-off run
+   * - 27: the core's own row does not guard the chain
+     - core_range drives the core from a stand-in of the selector output and tunes it from the phase DAC itself, as the chain does (benches/core_range.sp).
+     - core_range at every corner and the planted fault tank_single_cut in the sign-off run
+   * - 30: code 0 to 1 steps 8.18 degrees at ff_hot
+     - The string's lowest segment (142 mV) is split in two, and the two short segments of codes 26 to 28, where every corner steps less than 3 degrees, are merged to keep 31.
+     - phase_step and phase_monotonic at every corner in the sign-off run
+   * - 32: CI near the landing limit
+     - Every chain bench prints the CPU time of each ngspice process it starts, and every ngspice process waits for one of a machine-wide pool of slots, one per core, so the configurations and parts never oversubscribe the machine. The planted fault code_bits_crossed is aimed at a tap check of the model at the operating points (model_taps) instead of the whole model bench, and the tank bench, which no row reads, moved out of the sign-off configuration. The settled readings cost more than these save.
+     - the per-bench table in the README, made by `make bench-time` from the sign-off run; ci_time in signoff/pending
 
 Model, control logic and faults
 -------------------------------
@@ -179,8 +208,8 @@ The plan's sections on the model and the logic were worked through against what 
      - model
    * - A slip in the top level that the model cannot see, for example two code pins crossed on their way to the DAC, would leave every block run unchanged.
      - Wrong phase in the product
-     - The model row compares the model with the chain at every code, so such a slip is caught (planted fault code_bits_crossed).
-     - model, fault code_bits_crossed
+     - The model row compares the model with the chain at every code, and model_taps compares the model's string taps with vtune in the chain at every code's operating point, so such a slip is caught. The planted fault code_bits_crossed is aimed at model_taps, the shorter of the two.
+     - model, model_taps, fault code_bits_crossed
    * - Reset while a word is half shifted, with the clock stopped high or low, or with unknown inputs, could leave an output unknown.
      - Unknown phase after power-up
      - Both registers reset asynchronously. The reset test drives X on sdi and update and checks every output bit.

@@ -30,7 +30,7 @@ DEFAULT_MINUTES = 30
 PLAN = {
     "range": (("tt", "ss_cold", "ff_hot"), ("--at", "flo_ghz=29.5")),
     "codes": (("tt",), ()),
-    "irr": (("ss_cold",), ("--samples", "0", "--at", "flo_ghz=29.5")),
+    "irr": (("tt", "ss_cold"), ("--samples", "0", "--at", "flo_ghz=29.5")),
     "irr_drive": (("tt",), ("--at", "flo_ghz=29.5")),
     "rotate": (("tt",), ()),
     "settle": (("tt",), ()),

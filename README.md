@@ -66,6 +66,9 @@ These run by hand and are not part of CI:
 |---|---|
 | `make layout` | Draws the core (phase_shifter with output_buffer) into build/layout/biops_core.gds; `make layout-png` redraws doc/biops_core_layout.png |
 | `make tank` | The tank's f0 and loaded Q against vtune at tt, ss_cold and ff_hot, written to doc/ |
+| `make settled` | Codes 0, 8, 16, 24 and 31 run 20 ns at three corners, and the codes bench's reading time checked against a reading 10 ns later, written to doc/settled.rst |
+| `make convergence` | Every chain bench against itself at half its transient step, written to doc/convergence.rst (about 7 CPU-hours) |
+| `make bench-time` | CPU-minutes and wall time of each bench from the last `make signoff`, the table of the run time below |
 | `make stress-deck` | Rewrites benches/stress.sp from the netlists in blocks/ |
 | `make range-loaded` | The range bench on the schematic core with the loads the drawing was allowed (16 fF per tank node, 8 fF per cascode source) |
 | `make mismatch` | 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, written to doc/mismatch.rst |
@@ -104,12 +107,12 @@ Two changes cut the cost of every chain state. The operating point now skips the
 | logic/ | phase_control, the serial phase-word logic |
 | flow/ | The OpenROAD flow configuration, constraints and the script that prints slack and violations |
 | layout/ | The core's klayout.db script, the generator of its PNG and the wiring arithmetic |
-| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks), measure.py, the measurement module every post script calls, and parts.py, which cuts a long deck into states that run side by side |
-| benches/model/ | The model bench: its deck fragments, the phase-map testbench and model.py, which runs, fits, evaluates and compares |
+| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks), measure.py, the measurement module every bench calls, parts.py, which runs a deck as states side by side and prints their CPU time, and slots.py, the machine-wide pool of ngspice slots |
+| benches/model/ | The model bench: its deck fragments, the phase-map testbench, model.py, which runs, fits, evaluates and compares, and taps.py, the check of the model's string taps against the chain |
 | benches/logic/ | The self-checking logic bench and the Icarus reset test, run by benches/logic.py |
-| benches/blocks/ | Block testbenches and configurations run by hand (range with layout loads, noise) |
+| benches/blocks/ | Block testbenches and configurations run by hand (range with layout loads, noise, tank, settled codes) |
 | signoff/ | The locked limits, biops.toml, biops_core.toml and the pending list |
 | crossings/ | The configuration that adds the crossing corners for `make crossings`, and the mid-code bench for the string-end cases |
 | tests/ | Tests of the measurement module and the report generators, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | Generators: the stress deck, the tank report, the mismatch record, the crossings table and the datasheet's plots |
+| tools/ | Generators: the stress deck, the tank report, the mismatch record, the crossings table, the datasheet's plots, the convergence and settled records and the per-bench run time |
 | doc/ | The datasheet with its plots, design review, failures, attempts, crossings, the mismatch record, the tank measurement and the layout picture |
