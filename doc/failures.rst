@@ -214,3 +214,20 @@ Codes 8, 16 and 24 then agree with a reading 10 ns later within 0.25 degrees at 
 front-end runs are still read at 0.85 ns, but each grid point now stands at the vtune measured
 over its reading window rather than at its tap, so the tank's parameters belong to the gate
 voltage they were read at. The later reading costs about 80 CPU-minutes more in CI.
+
+The core's own row did not guard the chain
+------------------------------------------
+
+core_range drove the core with 0.25 V per side through 135 ohm, 703 mVpp at its input, and tuned
+vtune through 1.5 kohm with no capacitor. The selector gives 192 to 249 mVpp there, and vtune
+sees the DAC. The large drive swung the cascode gates at twice the LO and added arc that the
+chain never gets: 102.6 degrees at tt and 29.5 GHz, where the chain read 84.3 at the time.
+Fix: the bench now drives the core from a stand-in of the selector output (the selector's rppd
+load, wire and idle npn13G2 collectors, fed with the selected pair's current, set per corner and
+frequency so the core input carries the chain's swing within 1.3 mV) and tunes it from the phase
+DAC itself at codes 0 and 31. It reads at 2 ns, where every corner and frequency is within 0.2
+degrees of a reading 10 ns later. The core then reads 87.4 to 89.96 degrees at 29.5 GHz and 93.4
+to 98.5 at 26.5 and 28 GHz (the core's configuration in the whole `.ci/run` of commit 791cebf).
+Because the 29.5 GHz point now fails without any fault, the layout fault
+tank_single_cut could catch nothing, so that point is the row core_range_top and the fault is
+held to core_range at 26.5 and 28 GHz, where the single cut reads 50 to 57 degrees.

@@ -4,14 +4,16 @@ The drawn core with and without wiring resistance
 The core (phase_shifter with output_buffer) is drawn by layout/biops_core.py and extracted by
 Magic. Both sign-off configurations extract it with resistance (parasitics "rc"). The table gives
 the core's own row, core_range, for the same GDS extracted both ways, so the difference is what
-the wiring costs. The core alone is driven by a 0.25 V sine per side through 135 ohm and tuned by
-an ideal source through 1.5 kohm, so it sees the tank's loss but not the chain's.
+the wiring costs. These comparisons were made with the core's earlier bench, which drove it by a
+0.25 V sine per side through 135 ohm (703 mVpp at its input) and tuned it by an ideal source
+through 1.5 kohm, so it saw the tank's loss but not the chain's, and read about 13 degrees more arc
+than the chain's drive gives.
 
 The "rc" figures are from the whole `.ci/run` of commit 1cc561e in a clean clone (core
 configuration). The "c" figures are from `signoff sim` of core_range on a scratch copy of
 signoff/biops_core.toml with only the parasitics key changed, on the GDS of the same commit.
 
-.. list-table:: core_range in degrees, at least 90
+.. list-table:: core_range in degrees with the earlier drive, at least 90
    :header-rows: 1
 
    * - Corner and LO
@@ -65,3 +67,30 @@ The whole chain loses about twice as much as the core alone, because its drive i
 weaker and it is more sensitive to the cascode gates and the substrate returns. The wiring
 arithmetic and the two paths that mattered most are in layout/wiring.rst, and the search in the
 phase range record (attempts 14 to 20).
+
+The core's own row now drives the core as the chain does: a stand-in of the selector output (its
+rppd load, wire and idle collectors, fed with the selected pair's current so that the core input
+carries the chain's 192 to 249 mVpp) and the phase DAC itself on vtune, read at 2 ns (trap at
+0.75 ps). With resistance extracted it reads the figures below in the whole `.ci/run` named in the
+README. The 29.5 GHz point is short, like the chain's phase_range there, and stands as its own row
+core_range_top on the pending list until the tank is given a capacitor bank.
+
+.. list-table:: core_range and core_range_top in degrees with the chain's drive, at least 90
+   :header-rows: 1
+
+   * - Corner
+     - 26.5 GHz
+     - 28 GHz
+     - 29.5 GHz
+   * - tt
+     - 95.76
+     - 97.56
+     - 89.96
+   * - ss_cold
+     - 93.43
+     - 94.50
+     - 87.42
+   * - ff_hot
+     - 96.63
+     - 98.54
+     - 89.90

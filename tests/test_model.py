@@ -162,3 +162,9 @@ def test_systemverilog_model_follows_its_equations(tmp_path):
     for quad, code, ghz in ((0, 0, 24.25), (1, 16, 28.0), (3, 31, 29.5), (2, 7, 26.5)):
         lag = table[quad, code, ghz][0]
         assert abs(((lag - reference_lag(params, quad, code, ghz)) + 180) % 360 - 180) < 0.01
+
+
+def test_echoed_values_are_whole_lines():
+    text = "chain_v 27 2.2665Note: Starting dynamic gmin stepping\nchain_v 3 1.93893\ntap_v 4 -1.5e-3\n"
+    found = [match.groups() for match in model.ECHOED.finditer(text)]
+    assert found == [("chain_v", "3", "1.93893"), ("tap_v", "4", "-1.5e-3")]

@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -28,7 +29,11 @@ MAP_GHZ = tuple(24.25 + 0.25 * k for k in range(22))
 QUADRANTS = (0, 1, 2, 3)
 CODES = tuple(range(32))
 CYCLES = 10
-JOBS = 4
+# Decks each block run is cut into. Every ngspice process still waits for a slot of the
+# machine-wide pool (benches/slots.py), so more decks never oversubscribe the cores.
+JOBS = 8
+# a value echoed by a deck: name, code and number, alone on its line
+ECHOED = re.compile(r"^(\w+) (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.M)
 # The cascode gates take charge from vtune as the tank swing builds, and the DAC gives it back
 # over several ns, so the chain reference is read as late as the codes bench reads.
 CHAIN_STOP_NS = 6.85
@@ -100,7 +105,8 @@ CPU_SECONDS = []
 def run_ngspice(folder, deck):
     log = deck[:-3] + ".log"
     with slots.slot(), open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+        # stdout line-buffered, so a line that a bench parses is never split by the notes on stderr
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
@@ -140,10 +146,9 @@ def dac_output(folder):
                                 [os.path.join(HERE, "dac.spice")], control))
     found = {"tap_v": {}, "r_out": {}, "x_out": {}}
     for text in run_all(folder, decks):
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[0] in found:
-                found[words[0]][int(words[1])] = float(words[2])
+        for match in ECHOED.finditer(text):
+            if match[1] in found:
+                found[match[1]][int(match[2])] = float(match[3])
     for name, values in found.items():
         if sorted(values) != list(CODES) or not all(math.isfinite(v) for v in values.values()):
             raise BenchError(f"dac logs: {name} for codes {sorted(values)} only")
@@ -429,7 +434,8 @@ def main(argv=None):
     try:
         spiceinit(folder)
         taps, outputs = dac_output(folder)
-        decks = front_decks(folder, taps, outputs, args.step_ps) + chain_decks(folder, args.step_ps)
+        # the chain reference's long states first, so the short front-end states fill in behind them
+        decks = chain_decks(folder, args.step_ps) + front_decks(folder, taps, outputs, args.step_ps)
         run_all(folder, decks)
 
         params, grid_rows, buffer = fit_parameters(folder, taps)

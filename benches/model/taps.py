@@ -9,7 +9,7 @@ from model import BenchError, CODES
 
 # The chain's operating point at every code, read at the cascode gates. With the LO off no
 # DC current flows out of the DAC, so vtune must equal the DAC's own tap to well under 1 mV.
-CHAIN_JOBS = 4
+CHAIN_JOBS = model.JOBS
 
 
 def chain_taps(folder):
@@ -24,10 +24,9 @@ def chain_taps(folder):
                                       [sources, pins], control))
     found = {}
     for text in model.run_all(folder, decks):
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[0] == "chain_v":
-                found[int(words[1])] = float(words[2])
+        for match in model.ECHOED.finditer(text):
+            if match[1] == "chain_v":
+                found[int(match[2])] = float(match[3])
     if sorted(found) != list(CODES):
         raise BenchError(f"taps logs: chain vtune for codes {sorted(found)} only")
     return [found[code] for code in CODES]
