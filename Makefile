@@ -58,8 +58,10 @@ layout-png: layout
 	$(PYTHON_EXE) layout/biops_core_png.py build/layout/biops_core.gds doc/biops_core_layout.png
 
 # codes 0, 8, 16, 24 and 31 run 20 ns at three corners, then the reading-time check in doc/settled.rst
+# The bench prints no figure of its own, so signoff sim's verdict is not read: the report fails on
+# any waveform that is missing or short.
 settled: layout
-	signoff sim benches/blocks/settled.toml settled --corner $(subst $(space),$(comma),$(CORNERS)) --out build/settled \
+	-signoff sim benches/blocks/settled.toml settled --corner $(subst $(space),$(comma),$(CORNERS)) --out build/settled \
 	  | tee build/settled.log
 	$(PYTHON) tools/settled_report.py build/settled doc/settled.rst
 
