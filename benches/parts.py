@@ -3,6 +3,13 @@
 
 A state ends at its wrdata. Each state is led by the alterparam values in force where it
 stood in the deck, so it runs exactly as in one run of the whole deck.
+
+Parts run with the KLU solver, which takes about 60% of the default sparse solver's time on the
+extracted chain and gives the same waveforms within 2 uV. Its operating point fails on some states
+(a singular matrix in its first gmin steps), so a state whose log shows any failure runs again in a
+part of its own with the sparse solver, and only that run must be clean. rshunt (1 Tohm from every
+node to ground, at most 3.3 pA a node) is given to both, so a state reads the same either way.
+The reruns are urgent in the machine-wide pool of slots, because they end their bench.
 """
 
 import argparse
@@ -30,6 +37,11 @@ FAILURE = re.compile(
     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
     r"^Too (few|many) parameters for subcircuit|^Warning from checkvalid|^Warning: (upper|lower) limit|"
     r"^Note: Transient op started", re.M)
+# solver lines after the header: KLU first, the sparse solver for a state that failed under it
+FAST = [".options klu rshunt=1e12"]
+SURE = [".options sparse rshunt=1e12"]
+# echoed around each state, so that its lines of the log can be told apart
+MARK = "parts_state"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -190,15 +202,16 @@ def header_params(path):
         return [line.strip() for line in handle if line.lower().startswith(".param")]
 
 
-def write_part(folder, name, title, netlist, params, preamble, chosen):
-    lines = [f"{title} (part {name})", f".include {os.environ['SIGNOFF_HEADER']}",
+def write_part(folder, name, title, netlist, params, preamble, chosen, solver=()):
+    """A part deck; chosen is [(index, (state lines, alterparam lines))], each state echoed between marks."""
+    lines = [f"{title} (part {name})", f".include {os.environ['SIGNOFF_HEADER']}", *solver,
              f".include {os.environ['SIGNOFF_NETLIST']}", *netlist]
     # The last .param wins, so the corner's and the row's values are given again after the deck's defaults.
     lines += params
     lines += [".param " + " ".join(f"parts_spare{number}=0" for number in range(100))]
     lines += [".control", *preamble]
-    for state, before in chosen:
-        lines += before + state
+    for index, (state, before) in chosen:
+        lines += [f"echo {MARK} {index} begin", *before, *state, f"echo {MARK} {index} end"]
     lines += [".endc", ".end", ""]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -208,9 +221,9 @@ def write_part(folder, name, title, netlist, params, preamble, chosen):
 
 # Runs
 
-def run_part(folder, deck):
+def run_part(folder, deck, urgent=False):
     log = deck[:-3] + ".log"
-    with slots.slot(), open(log, "w") as handle:
+    with slots.slot(urgent), open(log, "w") as handle:
         started = time.monotonic()
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
@@ -228,6 +241,10 @@ def check(name, code, text):
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
         raise PartsError(f"{name}.log: {line[:200]}")
+    check_temperature(name, text)
+
+
+def check_temperature(name, text):
     wanted = os.environ.get("SIGNOFF_TEMP")
     ran = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
     if not ran:
@@ -236,12 +253,74 @@ def check(name, code, text):
         raise PartsError(f"{name}.log: ran at {sorted(ran)} C, not {wanted} C")
 
 
+def state_logs(text):
+    """({state index: its lines of the log}, the lines before the first state).
+
+    A state's lines run from its begin mark to the next begin mark or the end of the log, so what
+    ngspice prints after a state (an error on leaving a failed one) counts against it. A state
+    whose end mark is missing is not in the map.
+    """
+    found, outside, current, ended, lines = {}, [], None, False, []
+
+    def close():
+        if current is not None and ended:
+            found[current] = "\n".join(lines)
+
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == MARK and words[2] in ("begin", "end"):
+            if words[2] == "begin":
+                close()
+                current, ended, lines = int(words[1]), False, []
+            elif current == int(words[1]):
+                ended = True
+            continue
+        (lines if current is not None else outside).append(line)
+    close()
+    return found, "\n".join(outside)
+
+
+def failed_states(name, indices, text):
+    """States of a part that must run again: any whose end mark is missing or whose lines show a failure.
+
+    A failure before the first state (the deck itself) fails the part, and the states that ended
+    clean must have run at the corner's temperature.
+    """
+    logs, outside = state_logs(text)
+    match = FAILURE.search(outside)
+    if match:
+        line = outside[outside.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+        raise PartsError(f"{name}.log, before its first state: {line[:200]}")
+    failed = [index for index in indices if index not in logs or FAILURE.search(logs[index])]
+    clean = [logs[index] for index in indices if index not in failed]
+    if clean:
+        check_temperature(name, "\n".join(clean))
+    return failed
+
+
+def run_parts(folder, bench, title, netlist, params, preamble, found, parts, jobs, solver, suffix, urgent):
+    """Parts of the chosen states run side by side: [(name, indices, code, text)], with a line of CPU each."""
+    decks = []
+    for number, chosen in enumerate(share([state for _, state in found], max(1, parts)), 1):
+        name = f"{bench}_part{number}{suffix}"
+        picked = [found[index] for index in chosen]
+        decks.append((name, write_part(folder, name, title, netlist, params, preamble, picked, solver),
+                      [index for index, _ in picked]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
+        done = list(pool.map(lambda part: run_part(folder, part[1], urgent), decks))
+    for (name, _, indices), (_, _, cpu, wall) in zip(decks, done):
+        note(f"{name}: {len(indices)} states, {cpu:.0f} s of CPU, {wall:.0f} s")
+    return [(name, indices, code, text) for (name, _, indices), (code, text, _, _) in zip(decks, done)]
+
+
 def main(argv=None):
     options = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     options.add_argument("deck", help="the bench deck, from the project's root")
     options.add_argument("--parts", type=int, default=4, help="ngspice processes, one a part (default 4)")
     options.add_argument("--jobs", type=int, default=int(os.environ.get("PARTS_JOBS", 0)) or None,
                          help="parts run at once (default every part, or PARTS_JOBS)")
+    options.add_argument("--urgent", action="store_true",
+                         help="take freed ngspice slots before other benches (for a bench that sign-off starts late)")
     args = options.parse_args(argv)
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
@@ -255,17 +334,18 @@ def main(argv=None):
             title = handle.readline().strip()
         netlist, control = split_deck(list(deck_lines(args.deck)), defined_cells(os.environ["SIGNOFF_NETLIST"]))
         preamble, found = states(unroll(control))
-        decks = []
-        for number, chosen in enumerate(share(found, max(1, args.parts)), 1):
-            name = f"{bench}_part{number}"
-            decks.append((name, write_part(folder, name, title, netlist, header_params(os.environ["SIGNOFF_HEADER"]),
-                                           preamble, [found[index] for index in chosen]), len(chosen)))
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs or len(decks)) as pool:
-            done = list(pool.map(lambda part: run_part(folder, part[1]), decks))
-        for (name, _, count), (code, text, cpu, wall) in zip(decks, done):
-            note(f"{name}: {count} states, {cpu:.0f} s of CPU, {wall:.0f} s")
-        for (name, _, _), (code, text, _, _) in zip(decks, done):
-            check(name, code, text)
+        found = list(enumerate(found))
+        common = (folder, bench, title, netlist, header_params(os.environ["SIGNOFF_HEADER"]), preamble)
+        again = []
+        for name, indices, _, text in run_parts(*common, found, args.parts, args.jobs, FAST, "", args.urgent):
+            failed = failed_states(name, indices, text)
+            if failed:
+                note(f"{name}: states {failed} run again with the sparse solver")
+            again += failed
+        if again:
+            for name, _, code, text in run_parts(*common, [found[index] for index in sorted(again)],
+                                                 args.parts, args.jobs, SURE, "_sparse", True):
+                check(name, code, text)
     except (PartsError, OSError) as error:
         note(str(error))
         return 1

@@ -95,3 +95,39 @@ def test_log_failures():
             parts.check("part1", 0, text)
     with pytest.raises(PartsError):
         parts.check("part1", 1, "Doing analysis at TEMP = 27\n")
+
+
+def test_state_logs_and_failed_states():
+    text = "\n".join([
+        "Circuit: part", "parts_state 0 begin", "Doing analysis at TEMP = 27.000000", "No. of Data Rows : 9",
+        "parts_state 0 end", "parts_state 5 begin", "Doing analysis at TEMP = 27.000000",
+        "Note: Transient op started", "parts_state 5 end", "parts_state 7 begin", "Doing analysis at TEMP = 27.000000",
+        "parts_state 7 end", "Error: incomplete or empty netlist", "parts_state 9 begin", "Doing analysis at TEMP = 27"])
+    logs, outside = parts.state_logs(text)
+    assert sorted(logs) == [0, 5, 7]
+    assert outside == "Circuit: part"
+    # state 5 failed, 7 is followed by an error, 9 never ended
+    assert parts.failed_states("part1", [0, 5, 7, 9], text) == [5, 7, 9]
+    assert parts.failed_states("part1", [0], "parts_state 0 begin\nDoing analysis at TEMP = 27\nparts_state 0 end") == []
+
+
+def test_failure_before_states_fails_the_part():
+    with pytest.raises(PartsError):
+        parts.failed_states("part1", [0], "no such command\nparts_state 0 begin\nDoing analysis at TEMP = 27\nparts_state 0 end")
+
+
+def test_clean_states_at_the_wrong_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    with pytest.raises(PartsError):
+        parts.failed_states("part1", [0], "parts_state 0 begin\nDoing analysis at TEMP = 27\nparts_state 0 end")
+
+
+def test_part_deck_marks_states_and_solver(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    found = [(3, (["tran 1p 1n", "wrdata a.txt v(a)"], ["alterparam code=3"]))]
+    path = parts.write_part(str(tmp_path), "b_part1", "title", ["R1 a 0 1"], [], ["set x"], found, parts.FAST)
+    lines = open(path).read().split("\n")
+    assert lines[1:3] == [".include /h.spice", parts.FAST[0]]
+    body = lines[lines.index("set x") + 1:lines.index(".endc")]
+    assert body == ["echo parts_state 3 begin", "alterparam code=3", "tran 1p 1n", "wrdata a.txt v(a)", "echo parts_state 3 end"]

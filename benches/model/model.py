@@ -17,6 +17,7 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
+import parts  # noqa: E402
 import slots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -77,10 +78,10 @@ def chain_fragment(folder):
     return path
 
 
-def write_deck(folder, name, title, fragments, control):
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + list(fragments)
-    text = [title]
-    text += [f".include {path}" for path in includes]
+def write_deck(folder, name, title, fragments, control, solver=()):
+    """A deck; solver lines stand after the header, as benches/parts.py gives them."""
+    text = [title, f".include {os.environ['SIGNOFF_HEADER']}", *solver]
+    text += [f".include {path}" for path in [os.environ["SIGNOFF_NETLIST"]] + list(fragments)]
     text += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"] + control + [".endc", ".end", ""]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -89,28 +90,75 @@ def write_deck(folder, name, title, fragments, control):
 
 
 def transient_states(states, saves, columns, step_ps, stop_ns=0.85):
-    """Control lines for one transient per state, each written to its own wrdata file."""
+    """Control lines for one transient per state, each written to its own wrdata file.
+
+    states is [(index, (filename, params))], and each state is echoed between the marks of
+    benches/parts.py, so a state that fails under KLU can be told and run again.
+    """
     lines = ["save " + " ".join(saves)]
-    for filename, params in states:
+    for index, (filename, params) in states:
+        lines.append(f"echo {parts.MARK} {index} begin")
         lines += [f"alterparam {name}={value}" for name, value in params]
         lines += ["reset", f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p"]
         lines += [f"let {name} = {expression}" for name, expression in columns]
         lines.append(f"wrdata {filename} " + " ".join(name for name, _ in columns))
+        lines.append(f"echo {parts.MARK} {index} end")
     return lines
+
+
+class Block:
+    """A block run of one transient per state, cut into decks."""
+
+    def __init__(self, name, title, fragments, states, saves, columns, step_ps, stop_ns=0.85):
+        self.name, self.title, self.fragments = name, title, fragments
+        self.states = list(enumerate(states))
+        self.saves, self.columns, self.step_ps, self.stop_ns = saves, columns, step_ps, stop_ns
+
+    def decks(self, folder, chosen, solver, suffix=""):
+        """[(deck, state indices)], the chosen states dealt over up to JOBS decks."""
+        found = []
+        for number, part in enumerate(split([self.states[index] for index in chosen], JOBS)):
+            control = transient_states(part, self.saves, self.columns, self.step_ps, self.stop_ns)
+            deck = write_deck(folder, f"{self.name}_{number}{suffix}", self.title, self.fragments, control, solver)
+            found.append((deck, [index for index, _ in part]))
+        return found
+
+
+def run_blocks(folder, blocks):
+    """Every block's states with KLU, then those that failed under it with the sparse solver, whose logs must be clean."""
+    first = [(block, deck, indices) for block in blocks
+             for deck, indices in block.decks(folder, range(len(block.states)), parts.FAST)]
+    texts = run_all(folder, [deck for _, deck, _ in first], strict=False)
+    again = {}
+    for (block, deck, indices), text in zip(first, texts):
+        name = os.path.basename(deck)[:-3]
+        failed = parts.failed_states(name, indices, text)
+        if failed:
+            print(f"model: {name}: states {failed} run again with the sparse solver", file=sys.stderr)
+        again.setdefault(block.name, (block, []))[1].extend(failed)
+    second = [deck for block, failed in again.values() if failed
+              for deck, _ in block.decks(folder, sorted(failed), parts.SURE, "_sparse")]
+    if second:
+        run_all(folder, second)
 
 
 CPU_SECONDS = []
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, strict=True):
+    """The deck's log; strict, an error anywhere in it fails the bench."""
     log = deck[:-3] + ".log"
-    with slots.slot(), open(log, "w") as handle:
+    # urgent: sign-off starts this bench late, after the benches of the specification's other rows
+    with slots.slot(urgent=True), open(log, "w") as handle:
         # stdout line-buffered, so a line that a bench parses is never split by the notes on stderr
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     CPU_SECONDS.append(usage.ru_utime + usage.ru_stime)
     returncode = os.waitstatus_to_exitcode(status)
+    if not strict:
+        with open(log, errors="replace") as handle:
+            return handle.read()
     if returncode != 0:
         raise BenchError(f"ngspice failed on {os.path.basename(deck)} (exit {returncode}), see {log}")
     with open(log) as handle:
@@ -121,9 +169,9 @@ def run_ngspice(folder, deck):
     return text
 
 
-def run_all(folder, decks):
+def run_all(folder, decks, strict=True):
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(lambda deck: run_ngspice(folder, deck), decks))
+        return list(pool.map(lambda deck: run_ngspice(folder, deck, strict), decks))
 
 
 def split(items, parts):
@@ -162,7 +210,7 @@ def dac_output(folder):
     return taps, outputs
 
 
-def front_decks(folder, taps, outputs, step_ps):
+def front_block(folder, taps, outputs, step_ps):
     """Quadrant 0 at every grid tap, and quadrants 1 to 3 at the middle tap, each at every fit frequency."""
     def tune(code):
         resistance, capacitance = outputs[code]
@@ -178,26 +226,18 @@ def front_decks(folder, taps, outputs, step_ps):
     saves = ["lo_src_p", "lo_src_n", "sel_p", "sel_n", "tank_p", "tank_n", "out_p", "out_n", "vtune"]
     columns = [("ref", "v(lo_src_p)-v(lo_src_n)"), ("sel", "v(sel_p)-v(sel_n)"),
                ("tank", "v(tank_p)-v(tank_n)"), ("out", "v(out_p)-v(out_n)"), ("tune", "v(vtune)")]
-    decks = []
-    for index, part in enumerate(split(states, JOBS)):
-        control = transient_states(part, saves, columns, step_ps)
-        decks.append(write_deck(folder, f"front_{index}", "BIOPS model: front end into the core",
-                                [os.path.join(HERE, "front.spice")], control))
-    return decks
+    return Block("front", "BIOPS model: front end into the core", [os.path.join(HERE, "front.spice")],
+                 states, saves, columns, step_ps)
 
 
-def chain_decks(folder, step_ps):
+def chain_block(folder, step_ps):
+    """The extracted chain at every code, quadrant 0, read as the codes bench reads."""
     sources = chain_fragment(folder)
     pins = os.path.join(BENCHES, "quad_pins.spice")
     states = [(f"chain_c{code}.txt", [("code", code), ("quad", 0), ("flo_ghz", CHAIN_GHZ)]) for code in CODES]
     columns = [("ref", "v(lo_src_p)-v(lo_src_n)"), ("out", "v(out_p)-v(out_n)")]
-    decks = []
-    for index, part in enumerate(split(states, JOBS)):
-        control = transient_states(part, ["lo_src_p", "lo_src_n", "out_p", "out_n"], columns, step_ps,
-                                   CHAIN_STOP_NS)
-        decks.append(write_deck(folder, f"chain_{index}", "BIOPS model: extracted chain at every code",
-                                [sources, pins], control))
-    return decks
+    return Block("chain", "BIOPS model: extracted chain at every code", [sources, pins], states,
+                 ["lo_src_p", "lo_src_n", "out_p", "out_n"], columns, step_ps, CHAIN_STOP_NS)
 
 
 # Measurements
@@ -435,8 +475,7 @@ def main(argv=None):
         spiceinit(folder)
         taps, outputs = dac_output(folder)
         # the chain reference's long states first, so the short front-end states fill in behind them
-        decks = chain_decks(folder, args.step_ps) + front_decks(folder, taps, outputs, args.step_ps)
-        run_all(folder, decks)
+        run_blocks(folder, [chain_block(folder, args.step_ps), front_block(folder, taps, outputs, args.step_ps)])
 
         params, grid_rows, buffer = fit_parameters(folder, taps)
         params_path = os.path.join(folder, "phase_model.params")
