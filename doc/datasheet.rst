@@ -8,7 +8,7 @@ How it works
 
 An npn13G2 input buffer drives a two-stage RC polyphase filter, whose limiting buffers give I and Q. The quadrant selector is four npn13G2 pairs on one load, with I, Q, -I and -Q on their bases and one tail switched on by the decoder. The phase-shift stage that follows carries the technique. Its npn13G2 pair works into a tank of a 200 pH coil and the drain capacitance of two sg13_lv cascodes. A 5-bit DAC on the 3.3 V rail drives the cascode gates (vtune) from vcc + 0.25 V, where the cascodes are saturated, to vcc + 1.0 V, where they are in triode. The drain capacitance grows as they go into triode, the tank's resonance falls from about 33 to 23 GHz, and the LO, which sits between those, lags more with each code. A limiting output buffer with a second, fixed resonance restores the swing.
 
-Phase is the lag of the output fundamental behind the LO. A higher code adds lag, and each quadrant adds 90 degrees, so code 31 of one quadrant overlaps code 0 of the next. The drawn core (phase-shift stage and output buffer) is 52.1 by 87.5 um. The coils sit outside it.
+Phase is the lag of the output fundamental behind the LO. A higher code adds lag, and each quadrant adds 90 degrees, so code 31 of one quadrant overlaps code 0 of the next. The drawn core (phase-shift stage and output buffer) is 53.5 by 93.2 um. The coils sit outside it.
 
 .. image:: biops_core_layout.png
    :width: 300
@@ -83,7 +83,7 @@ The three sign-off corners are tt (1.5 V, 3.3 V, 27 C), ss_cold (ss transistors,
 Results
 -------
 
-The rows from phase_range to irr and core_range come from the whole sign-off run of commit 1cc561e in a clean clone with an empty HOME (`.ci/run`), with the drawn core extracted with wiring resistance. The README names the run of every other row; rows that still show the figures of commit 93550d9 (core extracted with capacitance only) are marked "previous core". "Chain" rows simulate the whole chain with the drawn core extracted and the other blocks as schematics, "core" rows the extracted core alone, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
+Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone with an empty HOME (`.ci/run`), with the drawn core extracted with wiring resistance. Every bench integrates with method=trap at a step its convergence record holds (doc/convergence.rst), and mid codes are read settled (doc/settled.rst). "Chain" rows simulate the whole chain with the drawn core extracted and the other blocks as schematics, "core" rows the extracted core alone, driven and tuned as the chain does, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -103,118 +103,130 @@ The rows from phase_range to irr and core_range come from the whole sign-off run
      - chain
    * - phase_range at 26.5 / 28 / 29.5 GHz (worst quadrant, deg)
      - at least 90
-     - 93.4 / 94.0 / 84.3
-     - 91.2 / 91.2 / 82.1
-     - 94.2 / 94.8 / 83.8
+     - 93.3 / 95.5 / 88.3
+     - 91.1 / 92.7 / 85.9
+     - 94.1 / 96.4 / 88.1
      - chain, unmet at 29.5 GHz and listed
    * - phase_range_band at 24.25 / 25 / 25.75 GHz (stretch, deg)
      - at least 90
-     - 74.3 / 83.2 / 89.5
-     - 72.7 / 81.4 / 87.6
-     - 75.8 / 84.2 / 90.3
+     - 72.5 / 81.8 / 88.7
+     - 70.8 / 80.1 / 86.8
+     - 74.1 / 83.0 / 89.6
      - chain, printed and gates nothing
    * - phase_step (largest step over the 32 codes at 28 GHz, deg)
      - at most 8
-     - 4.61
-     - 4.78
-     - 8.18
-     - chain, unmet at ff_hot and listed
+     - 4.72
+     - 5.19
+     - 6.54
+     - chain
    * - phase_monotonic (smallest step, deg)
      - at least 0
-     - 1.27
-     - 0.90
-     - 0.64
+     - 0.84
+     - 0.49
+     - 0.76
      - chain
    * - out_swing (smallest over the codes at 28 GHz, mVpp)
      - at least 300
-     - 371
-     - 316
-     - 385
+     - 383
+     - 330
+     - 395
      - chain
    * - swing_flatness (spread over the codes, dB)
      - at most 3
-     - 3.20
-     - 3.43
-     - 3.27
+     - 2.97
+     - 3.19
+     - 3.04
      - chain, unmet and listed
    * - irr at 24.25 / 27 / 29.5 GHz, 200 mVpp (dB)
      - at least 25
-     - 65.3 / 61.8 / 59.0
-     - 69.9 / 46.5 / 37.0
-     - 39.6 / 47.7 / 67.0
+     - 63.8 / 61.9 / 62.2
+     - 71.9 / 47.6 / 37.7
+     - 39.2 / 47.1 / 62.5
      - chain
    * - irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz (dB)
      - at least 25
-     - 33.0 / 33.0 / 32.8
+     - 33.0 / 32.9 / 32.5
      -
      -
-     - chain, mismatch at tt, previous core
+     - chain, mismatch at tt
    * - irr_30 (stretch)
      - at least 30
-     - met, as irr
+     - met, as irr_mismatch
      - met, as irr
      - met, as irr
      - chain, printed and gates nothing
    * - irr_drive (own) at 24.25 / 27 / 29.5 GHz, 400 and 600 mVpp (dB)
      - at least 25
-     - 45.8 / 56.1 / 53.4
+     - 47.2 / 55.4 / 53.3
      -
      -
-     - chain, previous core
+     - chain
    * - settle (10 ns after a 0 to 31 or 31 to 0 step, deg)
      - at most 2
-     - 0.64
-     - 0.58
-     - 1.25
-     - chain, previous core
+     - 0.70
+     - 0.65
+     - 1.47
+     - chain
    * - settle_quadrant (own, 10 ns after a quadrant step, deg)
      - at most 2
-     - 0.21
-     - 0.25
-     - 0.18
-     - chain, previous core
+     - 0.008
+     - 0.09
+     - 0.03
+     - chain
    * - power (mW)
      - at most 36
-     - 33.0
+     - 32.3
      -
      -
-     - chain, previous core
+     - chain
    * - lv_stress (sg13_lv, V)
      - at most 1.32
-     - 1.266
-     - 1.223
-     - 1.291
-     - chain, previous core
+     - 1.246
+     - 1.208
+     - 1.268
+     - chain
    * - hv_stress (own, sg13_hv, V)
      - at most 3.6
-     - 3.407
+     - 3.405
      - 3.232
-     - 3.585
-     - chain, previous core
+     - 3.582
+     - chain
    * - npn_bc_forward (own, V)
      - at most 0.4
      - 0.371
-     - 0.377
-     - 0.358
-     - chain, previous core
+     - 0.387
+     - 0.359
+     - chain
    * - quiet (own, output with the LO removed, mVpp)
      - at most 10
-     - 0.005
-     - 0.003
      - 0.004
-     - chain, previous core
-   * - core_range (own, core alone at 26.5 / 28 / 29.5 GHz, deg)
+     - 0.003
+     - 0.003
+     - chain
+   * - core_range (own, core alone at 26.5 / 28 GHz, deg)
      - at least 90
-     - 121.7 / 118.3 / 102.6
-     - 117.7 / 114.9 / 102.2
-     - 124.9 / 119.6 / 95.6
+     - 95.8 / 97.6
+     - 93.4 / 94.5
+     - 96.6 / 98.5
      - core, extracted with resistance
+   * - core_range_top (own, core alone at 29.5 GHz, deg)
+     - at least 90
+     - 90.0
+     - 87.4
+     - 89.9
+     - core, unmet and listed
    * - model (largest model error over the codes at 28 GHz, deg)
      - at most 3
-     - 1.09
+     - 1.55
      -
      -
-     - model against the chain, previous core
+     - model against the chain
+   * - model_taps (own, model's string taps against vtune in the chain, mV)
+     - at most 1
+     - 0.01
+     -
+     -
+     - model against the chain
    * - logic_bench (failures), logic_reset (unknown output bits)
      - 0
      - 0, 0
@@ -234,9 +246,11 @@ The rows from phase_range to irr and core_range come from the whole sign-off run
      -
      - logic, routed
 
+The settle row reads a full-scale step, which ends on an end tap of the string where the DAC's output resistance is low. A one-code step at mid codes settles far slower. Stepping the code from 6 to 7 at 28 GHz (tt, a scratch copy of the codes deck with the extracted core), vtune falls 63 mV while the tree's break-before-make leaves it open, then overshoots its final level by 48 mV when the new path closes, and the lag is still 7.5 degrees from its final value 10 ns after the step and 0.3 degrees after 20 ns. A user who steps the code in single LSBs must allow about 20 ns. No row reads a small step yet, and it is listed (small_step_settle).
+
 The stress bench also prints the lowest npn13G2 Vce. The quadrant selector's off pairs once floated their emitters to -0.145 V Vce at ss_cold, and a bleed of about 1 uA on each switched emitter now holds them (doc/failures.rst).
 
-Image rejection under mismatch over 100 samples at tt and 28 GHz (`make mismatch`, commit 7d0d58d netlists, which equal these) is 30.1 dB at worst with a median of 37.8 dB, so every sample holds 25 and 30 dB (doc/mismatch.rst). The crossings of the specification's ranges hold every row they were run against (doc/crossings.rst).
+Image rejection under mismatch over 100 samples at tt and 28 GHz was 30.1 dB at worst with a median of 37.8 dB (`make mismatch` on the netlists of commit 7d0d58d, an earlier drawing of the core, with gear at 1 ps), and the crossings of the specification's ranges held every row they were run against (doc/crossings.rst, also an earlier drawing). Neither has been made again on this core and setting; both are listed for a rerun.
 
 Reference and supply tolerance
 ------------------------------
@@ -244,7 +258,7 @@ Reference and supply tolerance
 Phase follows vtune - vcc, and vtune is a tap of the string between vrefl and vrefh, which come
 from outside. A path whose references do not follow its own vcc turns the difference into phase.
 The crossings (doc/crossings.rst, tt, 28 GHz, on the previous drawing of the core with
-capacitance-only extraction) give these figures at code 16:
+capacitance-only extraction and gear at 1 ps) give these figures at code 16:
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +294,7 @@ Main curves
 
 The plots are generated by tools/datasheet_plots.py at the end of `make curves`.
 
-The curves below come from `make curves` on the netlists of commit e413c35, before the core was redrawn and extracted with resistance, and have not been made again since. Phase and swing against code at 28 GHz for every quadrant come from the codes bench of the chain with the extracted core at tt. Each quadrant's arc covers more than 90 degrees, so the arcs overlap and the circle is closed.
+The curves below come from `make curves` on the netlists of commit e413c35, before the core was redrawn and extracted with resistance and with gear at 1 ps, so they are not converged, and have not been made again since (listed for a rerun). Phase and swing against code at 28 GHz for every quadrant come from the codes bench of the chain with the extracted core at tt. Each quadrant's arc covers more than 90 degrees, so the arcs overlap and the circle is closed.
 
 .. image:: datasheet_phase_code.png
    :width: 480
@@ -304,9 +318,9 @@ The model's phase map covers every quadrant and code from 24.25 to 29.5 GHz in 0
 The model
 ---------
 
-phase_model (model/phase_model.sv) gives the lag and the swing at any quadrant, code and LO frequency from the equations of the chain. The code selects a string tap voltage. f0, the loaded Q, a gain and a delay of the tank are interpolated in vtune between grid points, and the tank adds atan(Q (f/f0 - f0/f)) of lag. The output buffer adds a fixed resonance of its own and limits in amplitude. The front end adds a lag for each quadrant, quadratic in frequency. Every parameter comes from block runs that the model bench (benches/model/model.py) makes at the corner itself: the DAC's taps and output impedance at every code, the core against vtune driven by the input buffer, polyphase filter and selector, and each quadrant's lag at the core input. The bench then runs the chain with the extracted core at every code at 28 GHz and prints the largest difference, which is the model row. In the sign-off run that difference is 1.09 degrees at tt.
+phase_model (model/phase_model.sv) gives the lag and the swing at any quadrant, code and LO frequency from the equations of the chain. The code selects a string tap voltage. f0, the loaded Q, a gain and a delay of the tank are interpolated in vtune between grid points, and the tank adds atan(Q (f/f0 - f0/f)) of lag. The output buffer adds a fixed resonance of its own and limits in amplitude. The front end adds a lag for each quadrant, quadratic in frequency. Every parameter comes from block runs that the model bench (benches/model/model.py) makes at the corner itself: the DAC's taps and output impedance at every code, the core against vtune driven by the input buffer, polyphase filter and selector, and each quadrant's lag at the core input. The bench then runs the chain with the extracted core at every code at 28 GHz, read settled at 6.85 ns, and prints the largest difference, which is the model row. In the sign-off run that difference is 1.55 degrees at tt. Because the front-end runs are read at 0.85 ns, each grid point is placed at the vtune measured while it was read.
 
-Away from 28 GHz the map is the model's alone. Its arc from code 0 to code 31 can be set against the range bench, which runs the chain at codes 0 and 31 (tt, the sign-off run):
+Away from 28 GHz the map is the model's alone. Its arc from code 0 to code 31 can be set against the range bench, which runs the chain at codes 0 and 31. The table below is from the sign-off run of commit 93550d9, on the first drawing of the core with capacitance-only extraction and gear at 1 ps, and has not been made again (listed with the curves):
 
 .. list-table::
    :header-rows: 1

@@ -169,7 +169,7 @@ the README, whose figures are in its results table.
      - The codes bench and the model's chain reference read the last 10 LO cycles before 6.85 ns. Codes 8, 16 and 24 then agree with a reading 10 ns later within 0.25 degrees at every corner, where the 0.85 ns reading was up to 1.5 degrees short at code 16 (tt). The model's front-end runs stay at 0.85 ns, and each grid point is placed at the vtune measured while it was read. A tree two to four times wider halves the drift but adds 1.1 pF of junction to vtune and misses the settle row at ff_hot (2.16 degrees), so the tree was kept (doc/failures.rst).
      - `make settled` (doc/settled.rst); codes and model in the sign-off run
    * - 26: gear at a 1 ps step reads the arc low
-     - Every bench integrates with method=trap. Range, codes, rotate, stress and core_range run at 0.75 ps, the rest at 1 ps, each within its tolerance of half its step. Rotate gives its lags from quadrant 0 at code 0, because the chain's whole delay moves with the step far more than the phase between states.
+     - Every bench integrates with method=trap. Range, codes, rotate, stress, irr_drive and core_range run at 0.75 ps, the rest at 1 ps, each within its tolerance of half its step. Rotate gives its lags from quadrant 0 at code 0, because the chain's whole delay moves with the step far more than the phase between states. Image rejection near 60 dB still moves 0.3 to 0.8 dB at half the step, a few thousandths of a degree of quadrature, while the lowest figures, which the rows judge, move 0.13 dB at most (listed as irr_convergence).
      - `make convergence` (doc/convergence.rst); every row of the sign-off run
    * - 27: the core's own row does not guard the chain
      - core_range drives the core from a stand-in of the selector output and tunes it from the phase DAC itself, as the chain does (benches/core_range.sp).
@@ -178,7 +178,7 @@ the README, whose figures are in its results table.
      - The string's lowest segment (142 mV) is split in two, and the two short segments of codes 26 to 28, where every corner steps less than 3 degrees, are merged to keep 31.
      - phase_step and phase_monotonic at every corner in the sign-off run
    * - 32: CI near the landing limit
-     - Every chain bench prints the CPU time of each ngspice process it starts, and every ngspice process waits for one of a machine-wide pool of slots, one per core, so the configurations and parts never oversubscribe the machine. The planted fault code_bits_crossed is aimed at a tap check of the model at the operating points (model_taps) instead of the whole model bench, and the tank bench, which no row reads, moved out of the sign-off configuration. The settled readings cost more than these save.
+     - Every chain bench prints the CPU time of each ngspice process it starts, and every ngspice process waits for one of a machine-wide pool of slots, one per core, so the configurations and parts never oversubscribe the machine. The planted fault code_bits_crossed is aimed at a tap check of the model at the operating points (model_taps) instead of the whole model bench, the model bench cuts its block runs into eight decks with the long chain reference first, and the tank bench, which no row reads, moved out of the sign-off configuration. Every part runs with the KLU solver and reruns a state that fails under it with the sparse one, and the benches that sign-off starts last take freed slots first. The run took 53.1 minutes and 400 CPU-minutes, inside the landing's limit, but the settled readings keep it above 45 minutes (doc/attempts/ci_time.rst).
      - the per-bench table in the README, made by `make bench-time` from the sign-off run; ci_time in signoff/pending
 
 Model, control logic and faults

@@ -5,7 +5,7 @@ The whole `.ci/run` must end within 45 minutes on 8 cores. Nearly all of it is n
 chain bench simulates the whole chain with the drawn core extracted with resistance, one
 operating point and one transient per state, and each state costs about 4.5 s of operating point
 and 10 s (1 ps step) to 13 s (0.75 ps) per simulated ns. Each attempt below is a whole `.ci/run` in
-a clean clone with an empty HOME, or an analysis of one where none could be made.
+a clean clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -17,14 +17,43 @@ a clean clone with an empty HOME, or an analysis of one where none could be made
      - Commit 1cc561e: operating points through gmin stepping at once (noopiter, itl2=100), and the long decks cut into parts that run side by side.
      - More than 91 minutes, unfinished when recorded; the landing's CI took 5841 s. Parts and the two configurations side by side started more ngspice processes than there were cores.
    * - 2
-     - Every chain bench runs through benches/parts.py, which prints each ngspice process's CPU time, and each process waits for one of a machine-wide pool of slots, one per core. Trap at 1 ps where a bench converges there, 0.75 ps elsewhere. code_bits_crossed aimed at the model's tap check (about 3 CPU-minutes) instead of a second whole model bench (50 CPU-minutes). The tank bench, which no row reads, out of the sign-off configuration. The dearest benches first. Against that, the codes bench and the model's chain reference read every code at 6.85 ns instead of 0.85 ns, so that mid codes are settled.
-     - RESULT_2
+     - Commit 791cebf. Every chain bench runs through benches/parts.py, which prints each ngspice process's CPU time, and each process waits for one of a machine-wide pool of slots, one per core. Trap at 1 ps where a bench converges there, 0.75 ps elsewhere. code_bits_crossed aimed at the model's tap check (about 3 CPU-minutes) instead of a second whole model bench (about 50 CPU-minutes). The tank bench, which no row reads, out of the sign-off configuration. Against that, the codes bench and the model's chain reference read every code at 6.85 ns instead of 0.85 ns, so that mid codes are settled.
+     - 60.3 minutes and 398 CPU-minutes (make bench-time), with the codes bench at 150 CPU-minutes. The run failed on a parsing fault of the new tap check. signoff starts the model bench late, and its chain reference in four decks left most cores idle for its last 10 minutes.
    * - 3
-     - A phase DAC whose tree levels 2 to 5 and root switch are two and four times wider, so that vtune recovers faster and the codes could be read at about 4.85 ns (about 45 CPU-minutes less).
-     - Not run in CI: the wider tree misses the settle row at ff_hot (2.16 degrees against 2), because its junctions add 1.1 pF to vtune (doc/failures.rst).
+     - Commit b59acf9 (the benches of 6603de1): as attempt 2, with the model bench's block runs in eight decks and the chain reference first.
+     - 68.8 minutes (4137 s for `make test`) and 504 CPU-minutes, green, both configurations SIGNOFF OPEN. Every state cost about a third more CPU than in attempt 2 (the codes bench 207 CPU-minutes against 150), with eight ngspice processes on the cores throughout. Sign-off starts the runs in the order of the rows that read them, so the model bench started 46 minutes in, and its chain reference waited another 13 minutes for slots: it ended the run with the fault q_crossed behind it.
+   * - 4
+     - Commit b0ed9c1. Every part runs with the KLU solver, and a state whose log shows a failure under it runs again with the sparse solver (benches/parts.py; the model bench's block runs likewise). The model bench, irr_drive and every rerun take freed slots before other benches.
+     - 53.1 minutes (3184 s for `make test`) and 400 CPU-minutes, green, both configurations SIGNOFF OPEN. The codes bench took 154 CPU-minutes against 207, the model bench 40.5 against 59.1 and started 40 minutes in. 181 of the 789 states of the parts failed under KLU and ran again with the sparse solver. The figures agree with those of attempt 2 to the digits that the README prints, except irr_drive at 24.25 GHz (47.2 against 47.3 dB) and hv_stress at ff_hot (3.582 against 3.583 V).
+
+A phase DAC whose tree levels 2 to 5 and root switch are two and four times wider would let the
+codes be read at about 4.85 ns, about 45 CPU-minutes less. It was not run in CI, because the wider
+tree misses the settle row at ff_hot (2.16 degrees against 2): its junctions add 1.1 pF to vtune
+(doc/failures.rst).
 
 Two more savings were weighed and not taken. Reading image rejection at code 31 alone, the code
 with the smallest tank swing and so the least limiting, would save about 40 CPU-minutes, but it
 drops a state that the bench reads today. A larger step for the codes bench would save about 35
 CPU-minutes, but its swing at 1 ps is about 0.1 dB off the half step, at the edge of the 0.1 dB
 convergence rule.
+
+The KLU solver (``.options klu``) runs the transient of a chain state in about 64% of the time of
+the default sparse solver (5.4 s against 8.5 s for 0.6 ns of code 16, tt, 0.75 ps, in a scratch
+folder), with the same waveform within 2 uV. Its operating point is not robust on the extracted
+chain: its first gmin step finds the matrix singular at internal nodes of the rppd resistors and
+the PSP devices and at some circuit nodes, and 5 to 7 of the 32 codes at tt fail after every fallback (gmin stepping,
+source stepping, transient operating point), at codes that change from run to run. rshunt of
+1e10 or 1e12 ohm gave 5 failures in 32, and pivrel 1e-2 or gmin 1e-11 gave 10. The solver cannot be
+changed between the operating point and the transient of one run, so benches/parts.py reruns a
+failed state with the sparse solver. On the codes bench at tt this gave the same figures within
+0.0002 deg and 0.0002 dB, for 2737 CPU-seconds against 3723 in attempt 3; the model bench at tt gave
+the same largest error (1.547 deg) for 2927 CPU-seconds against 3546.
+
+One transient that steps through the codes, each read just before the next step, would pay the
+6.85 ns settling from the operating point once instead of per code. It was tried on single states
+in a scratch folder and not taken. The code lines of the phase DAC switch 1 to 4 ns after a code pin
+moves (the slow pre-drivers make every tree switch close before its partner opens), and vtune then
+needs several ns more: stepping from code 6 to 7 at 6.85 ns (tt), vtune fell 110 mV in the next
+3 ns, then rose to 2.069 V at 14 ns, above the settled level of code 8 (2.034 V), and was still at
+2.054 V at 16 ns. A code read in such a sweep would need longer than a code read from its own
+operating point.

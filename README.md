@@ -24,32 +24,36 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 1cc561e (later commits change documents and the pending list only) in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, unless a row names another run. The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has the rows with their limits, and doc/layout.rst the core's own row with and without resistance.
+The figures below come from the whole sign-off run of commit b0ed9c1 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic. Every bench integrates with method=trap at a step that its own convergence record holds (doc/convergence.rst), and the codes bench and the model's chain reference read settled codes (doc/settled.rst). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has the rows with their limits, and doc/layout.rst the core's own rows.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant (unmet at 29.5 GHz, listed) | at least 90 deg | 93.4 / 94.0 / 84.3 | 91.2 / 91.2 / 82.1 | 94.2 / 94.8 / 83.8 |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 74.3 / 83.2 / 89.5 | 72.7 / 81.4 / 87.6 | 75.8 / 84.2 / 90.3 |
-| phase_step (unmet at ff_hot, listed), phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.61, 1.27 | 4.78, 0.90 | 8.18, 0.64 |
-| out_swing, swing_flatness (unmet, listed) at 28 GHz | at least 300 mVpp, at most 3 dB | 371, 3.20 | 316, 3.43 | 385, 3.27 |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 65.3 / 61.8 / 59.0 | 69.9 / 46.5 / 37.0 | 39.6 / 47.7 / 67.0 |
-| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 121.7 / 118.3 / 102.6 | 117.7 / 114.9 / 102.2 | 124.9 / 119.6 / 95.6 |
-| settle, settle_quadrant (own row) | at most 2 deg | 0.86, 0.005 | 0.78, 0.09 | 1.76, 0.03 |
-| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.246, 3.407, 0.371 | 1.208, 3.232, 0.387 | 1.268, 3.585, 0.359 |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant (unmet at 29.5 GHz, listed) | at least 90 deg | 93.3 / 95.5 / 88.3 | 91.1 / 92.7 / 85.9 | 94.1 / 96.4 / 88.1 |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 72.5 / 81.8 / 88.7 | 70.8 / 80.1 / 86.8 | 74.1 / 83.0 / 89.6 |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.72, 0.84 | 5.19, 0.49 | 6.54, 0.76 |
+| out_swing, swing_flatness (unmet, listed) at 28 GHz | at least 300 mVpp, at most 3 dB | 383, 2.97 | 330, 3.19 | 395, 3.04 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.8 / 61.9 / 62.2 | 71.9 / 47.6 / 37.7 | 39.2 / 47.1 / 62.5 |
+| irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz | at least 25 dB | 33.0 / 32.9 / 32.5 | | |
+| irr_30 (stretch) | at least 30 dB | met, 32.5 at worst | | |
+| core_range (own row, core alone) at 26.5 / 28 GHz, core_range_top at 29.5 GHz (unmet, listed) | at least 90 deg | 95.8 / 97.6 / 90.0 | 93.4 / 94.5 / 87.4 | 96.6 / 98.5 / 89.9 |
+| settle, settle_quadrant (own row) | at most 2 deg | 0.70, 0.008 | 0.65, 0.09 | 1.47, 0.03 |
+| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.246, 3.405, 0.371 | 1.208, 3.232, 0.387 | 1.268, 3.582, 0.359 |
 | power | at most 36 mW | 32.3 | | |
-| irr_drive (own row) at 24.25 / 27 GHz, 400 and 600 mVpp | at least 25 dB | 48.5 / 57.8 (29.5 GHz not finished) | | |
+| irr_drive (own row) at 24.25 / 27 / 29.5 GHz, 400 and 600 mVpp | at least 25 dB | 47.2 / 55.4 / 53.3 | | |
 | quiet (own row) | at most 10 mV | 0.004 | 0.003 | 0.003 |
+| model | at most 3 deg | 1.55 | | |
+| model_taps (own row) | at most 1 mV | 0.01 | | |
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
 
-The run had not finished when this was written, 91 minutes after it started: irr_drive at 29.5 GHz, the model bench and the chain's planted faults were still running, so the model row and the faults q_crossed, code_bits_crossed and phase_word_order have no figure from it here. Their last figures, on the previous core with capacitance-only extraction, are in the datasheet, marked "previous core".
+The planted faults were all caught: q_crossed by function_tt, code_bits_crossed by model_taps, phase_word_order by logic_bench, cascode_gate_open by LVS and tank_single_cut by core_range.
 
-The redrawn core costs range. Its wiring resistance is about half an ohm on each tank node, and the chain still loses about 8 degrees at 28 GHz to resistance (102.2 degrees for the same GDS with capacitance only), while the tank carries 28 fF of wiring against 20 fF before, which lowers code 0's resonance and shrinks the arc at 29.5 GHz. The search is in the phase range record (doc/attempts/phase_range.rst, attempts 14 to 20) and doc/failures.rst.
+Three rows fall short, all at the top of the band or in the swing spread. At 29.5 GHz one tuning span of the tank cannot also hold 26.5 GHz at ss_cold, both in the chain (phase_range) and in the core alone driven as the chain drives it (core_range_top); this waits for a capacitor bank under the fine DAC. The swing spread over the codes is 2.97 dB at tt but 3.19 dB at ss_cold, with three attempts in doc/attempts/swing_flatness.rst. Compared with the run of the previous commit, the converged setting reads the arc at 29.5 GHz about 4 degrees higher (gear at 1 ps damped the tank), and the string's split lowest segment brings the largest code step at ff_hot from 8.18 to 6.54 degrees. The core's own row now reads about 13 degrees less than before, because its bench drives the core with the chain's swing instead of three times it (doc/failures.rst).
 
-Outside CI, the string-end and coil crossings (doc/crossings.rst) and the datasheet's curves were run on the previous drawing of the core and wait for a rerun, and the mismatch record of 100 samples (doc/mismatch.rst) is older still. The mid-code drift is recorded in doc/failures.rst: between the 0.85 ns reading window and 10 ns later codes 8, 16 and 24 move 0.72, 2.21 and 0.61 degrees at tt, and 0.06, 0.22 and 0.08 degrees when read at 8.85 ns, which CI cannot afford.
+Outside CI, the settled record (`make settled`, doc/settled.rst) shows that codes 8, 16 and 24 read at 6.85 ns agree with a reading 10 ns later within 0.25 degrees at every corner, and the convergence record (`make convergence`, doc/convergence.rst) that every figure of every bench stays within its tolerance at half the step, except image rejection near 60 dB, where a 0.3 dB change is a few thousandths of a degree of quadrature (listed). The string-end and coil crossings (doc/crossings.rst), the mismatch record of 100 samples (doc/mismatch.rst) and the datasheet's curves come from earlier drawings of the core with gear at 1 ps and wait for a rerun.
 
-Only a last line of `SIGNOFF PASS` is signed off. In the run above the core's configuration ended in `SIGNOFF PASS`: DRC, LVS, core_range with resistance at every corner, and both layout faults caught (cascode_gate_open by LVS, tank_single_cut by core_range). The chain's configuration lists phase_range, phase_step and swing_flatness in signoff/pending, with the settled code readings, the stretch row, the crossings and curves reruns and the CI time, so it can end in `SIGNOFF OPEN` at best.
+Only a last line of `SIGNOFF PASS` is signed off. In the run above both configurations ended in `SIGNOFF OPEN`: what failed (phase_range, swing_flatness, core_range_top) stands in signoff/pending, with the stretch row, the image-rejection convergence, the crossings and curves reruns, the CI time and the slow settling after a one-code step (about 20 ns to 0.3 degrees at mid codes, doc/datasheet.rst).
 
 ## Running it
 
@@ -94,9 +98,42 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 1cc561e in a clean clone with an empty HOME ran for more than 91 minutes on this machine's 8 cores without finishing before this was written, with its first 20 minutes shared with other simulations, so the 60 minute limit is missed and listed (ci_time). `make test` runs the two configurations side by side. The core's (DRC, LVS, extraction with resistance, core_range at three corners and its two layout faults) ended in SIGNOFF PASS within the first 15 minutes of that run. The chain's sets the time. Its runs start side by side in eight slots, and the benches cut into parts (codes in 8, stress and settle in 4, rotate and irr_drive in 2) start more ngspice processes than that, so the machine is oversubscribed for most of the run. The wall time of each run, read from the file times of its run folders, is longest for rotate and range (15 and 14 minutes) while everything shares the machine.
+The whole `.ci/run` of commit b0ed9c1 in a clean clone with an empty HOME took 53.1 minutes on this machine's 8 cores with nothing else running (`make test` 3184 s), and both configurations ended in SIGNOFF OPEN. That is inside the 60 minute limit but misses the 45 minutes asked before the tank bank, so it is listed (ci_time, four attempts in doc/attempts/ci_time.rst). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
-Two changes cut the cost of every chain state. The operating point now skips the plain Newton start, which always burned its 1000 iterations on NaN in the HBT self-heating, and retries a gmin step after 100 iterations: the same node voltages in about a fifth of the iterations, and half the time of a 0.85 ns state (19.9 s against 41.7 s at tt on the previous core). benches/parts.py cuts the long single runs into states that run side by side, so stress and settle no longer set a 15 to 20 minute critical path. Against that, resistance extraction adds about a third to a state of the chain. We looked for more. A larger maximum step does not hold: at tt and 29.5 GHz the range reads 98.6 degrees at 0.25 ps, 98.1 at 0.5 ps, 95.6 at 1 ps, 80.8 at 2 ps and 56.2 at 4 ps (gear damps the tank). The KLU solver saves 3 % of a state. The irr bench runs codes 0 and 31 where the row asks for one code, and code 31 is the worse at tt at every frequency, so dropping code 0 would save about 30 CPU-minutes; it was not applied. Reading every code settled (at 8.85 ns) would add about 410 CPU-minutes, which is why the codes still read at 0.85 ns.
+| Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
+|---|---|---|---|---|---|
+| extraction | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| rotate | biops | 3 | 15.0 | 10:59 | 10:59 |
+| range | biops | 18 | 45.1 | 6:15 | 9:28 |
+| codes | biops | 3 | 153.9 | 30:29 | 30:41 |
+| irr | biops | 39 | 71.4 | 13:09 | 30:26 |
+| settle | biops | 3 | 19.1 | 17:36 | 17:44 |
+| power | biops | 1 | 0.1 | 4:35 | 4:35 |
+| stress | biops | 3 | 22.6 | 12:50 | 16:54 |
+| model | biops | 1 | 40.5 | 11:57 | 11:57 |
+| logic | biops | 1 | 0.1 | 0:10 | 0:10 |
+| flow | biops | 1 | 0.7 | 0:54 | 0:54 |
+| model_taps | biops | 1 | CPU not measured | 5:49 | 5:49 |
+| irr_drive | biops | 3 | 12.4 | 3:37 | 5:26 |
+| quiet | biops | 3 | 3.2 | 2:00 | 2:27 |
+| phase_word_order (logic) | biops | 1 | 0.2 | 0:10 | 0:10 |
+| q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| q_crossed (rotate) | biops | 1 | 3.0 | 1:32 | 1:32 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 0:50 | 0:50 |
+| core_range | biops_core | 9 | 8.2 | 5:28 | 5:28 |
+| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
+| tank_single_cut (core_range) | biops_core | 6 | 4.6 | 5:47 | 5:47 |
+| DRC | biops_core | 1 | CPU not measured | 0:07 | 0:07 |
+| LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| extraction | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| Total | | 109 | 400.1 | | 52:49 |
+
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on about one state in four (181 of 789 states of the parts in that run), at states that change from run to run, Such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 96 states of 6.85 ns (154 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
