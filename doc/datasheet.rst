@@ -246,7 +246,7 @@ Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone w
      -
      - logic, routed
 
-The settle row reads a full-scale step, which ends on an end tap of the string where the DAC's output resistance is low. A one-code step at mid codes settles far slower. Stepping the code from 6 to 7 at 28 GHz (tt, a scratch copy of the codes deck with the extracted core), vtune falls 63 mV while the tree's break-before-make leaves it open, then overshoots its final level by 48 mV when the new path closes, and the lag is still 7.5 degrees from its final value 10 ns after the step and 0.3 degrees after 20 ns. A user who steps the code in single LSBs must allow about 20 ns. No row reads a small step yet, and it is listed (small_step_settle).
+The settle row reads a full-scale step, which ends on an end tap of the string where the DAC's output resistance is low. A one-code step at mid codes settles far slower. Stepping the code from 6 to 7 at 28 GHz (tt, one run of a scratch copy of the codes deck outside CI: the chain with the core extracted with resistance and the other blocks as schematics), vtune falls 63 mV while the tree's break-before-make leaves it open, then overshoots its final level by 48 mV when the new path closes, and the lag is still 7.5 degrees from its final value 10 ns after the step and 0.3 degrees after 20 ns. A user who steps the code in single LSBs must allow about 20 ns. No row reads a small step yet, and it is listed (small_step_settle).
 
 The stress bench also prints the lowest npn13G2 Vce. The quadrant selector's off pairs once floated their emitters to -0.145 V Vce at ss_cold, and a bleed of about 1 uA on each switched emitter now holds them (doc/failures.rst).
 
