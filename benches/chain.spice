@@ -15,6 +15,12 @@
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 .param qbit0={quad-2*floor(quad/2)} qbit1={floor(quad/2)-2*floor(quad/4)}
 
+.include channel_map.spice
+
+* state step, off unless band_to is set
+.param band_to=-1 band_at=1n band_final={band_to < 0 ? state : band_to}
+.param fsbit0={band_final-2*floor(band_final/2)} fsbit1={floor(band_final/2)-2*floor(band_final/4)}
+
 * code step, off unless step_to is set
 .param step_to=-1 step_at=1n final={step_to < 0 ? code : step_to}
 .param fbit0={final-2*floor(final/2)} fbit1={floor(final/2)-2*floor(final/4)} fbit2={floor(final/4)-2*floor(final/8)}
@@ -54,7 +60,13 @@ Rcode3 code3_src code3 200
 Vcode4 code4_src 0 pwl(0 {vhigh*bit4} {step_at} {vhigh*bit4} {step_at+50p} {vhigh*fbit4})
 Rcode4 code4_src code4 200
 
+* band pins, as the code pins
+Vband0 band0_src 0 pwl(0 {vhigh*sbit0} {band_at} {vhigh*sbit0} {band_at+50p} {vhigh*fsbit0})
+Rband0 band0_src band0 200
+Vband1 band1_src 0 pwl(0 {vhigh*sbit1} {band_at} {vhigh*sbit1} {band_at+50p} {vhigh*fsbit1})
+Rband1 band1_src band1 200
+
 * chain and mixer load
-xdut vcc vddh 0 lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 out_p out_n biops tank_l={tank_l_ph*1e-12} tank_q={tank_q}
+xdut vcc vddh 0 lo_p lo_n ibias vrefl vrefh quad0 quad1 code0 code1 code2 code3 code4 band0 band1 out_p out_n biops tank_l={tank_l_ph*1e-12} tank_q={tank_q}
 Cload_p out_p 0 70f
 Cload_n out_n 0 70f

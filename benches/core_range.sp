@@ -1,8 +1,10 @@
 BIOPS core range: phase-shift stage with output buffer at the two string ends
 .include ../blocks/biops_core.spice
 .include ../blocks/phase_dac.spice
+.include ../blocks/band_driver.spice
 
 .param flo_ghz=28 flo={flo_ghz*1e9} code=0
+.include channel_map.spice
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 
@@ -70,8 +72,15 @@ Vcode4 code4_src 0 {1.2*bit4}
 Rcode4 code4_src code4 200
 xdac vcc vddh 0 vrefl vrefh code0 code1 code2 code3 code4 vtune phase_dac
 
+* band pins as the chain drives them, the tank state from the channel map
+Vband0 band0_src 0 {1.2*sbit0}
+Rband0 band0_src band0 200
+Vband1 band1_src 0 {1.2*sbit1}
+Rband1 band1_src band1 200
+xband vcc 0 band0 band1 gate0 gate1 vbank band_driver
+
 * core, coils and mixer load
-xcore vcc 0 vbn in_p in_n vtune tank_p tank_n out_p out_n biops_core
+xcore vcc 0 vbn in_p in_n vtune tank_p tank_n out_p out_n gate0 gate1 vbank biops_core
 xtank_p vcc tank_p coil
 xtank_n vcc tank_n coil
 xload_p vcc out_p coil

@@ -21,6 +21,7 @@ FINAL_CYCLES = 10
 QUADRANTS = (0, 1, 2, 3)
 END_CODES = (0, 31)
 CODES = tuple(range(32))
+EDGE_CODES = (0, 8, 16, 24, 31)
 
 
 def note(message):
@@ -317,7 +318,7 @@ def step_time(t, pin, source):
     level = pin > LOGIC_THRESHOLD
     edges = np.nonzero(level[1:] != level[:-1])[0]
     if edges.size != 1:
-        raise MeasureError(f"{source}: code4 crosses {LOGIC_THRESHOLD} V {edges.size} times, exactly one step is expected")
+        raise MeasureError(f"{source}: the step pin crosses {LOGIC_THRESHOLD} V {edges.size} times, exactly one step is expected")
     index = edges[0]
     fraction = (LOGIC_THRESHOLD - pin[index]) / (pin[index + 1] - pin[index])
     return float(t[index] + fraction * (t[index + 1] - t[index]))
@@ -424,6 +425,18 @@ def bench_codes(folder, options):
     ]
 
 
+def bench_edges(folder, options):
+    swings = []
+    for code in EDGE_CODES:
+        filename = f"edges_c{code}.txt"
+        wave = load(folder, filename, ("ref", "out"))
+        t = wave["time"]
+        amplitude, lag = measure_state(wave, filename, t[0], t[-1], options.cycles)
+        swings.append(2000 * amplitude)
+        note(f"code {code:2d}: lag {lag:8.3f} deg, swing {2000 * amplitude:8.2f} mVpp")
+    return [("min_swing_mvpp", min(swings)), ("max_swing_mvpp", max(swings))]
+
+
 def bench_irr(folder, options):
     worst_by_drive = {}
     for drive in options.drives:
@@ -443,7 +456,7 @@ def bench_irr(folder, options):
     return figures
 
 
-def settled_error(folder, name, step, options, same_window=False):
+def settled_error(folder, name, step, options, same_window=False, final_state=None):
     """Lag after a step, `after_ns` past it, less the lag of the static run at the final state.
 
     The static run is read over its last cycles, or over the same window as the step when
@@ -464,7 +477,7 @@ def settled_error(folder, name, step, options, same_window=False):
             f"the file at {t[-1] * 1e9:.4f} ns")
     settled = measure_state(wave, filename, t_start, t_stop, options.cycles, freq)[1]
 
-    final_name = f"settle_{name}_final.txt"
+    final_name = f"settle_{final_state or name}_final.txt"
     final = load(folder, final_name, ("ref", "out"))
     if same_window:
         if final["time"][0] > t_start or final["time"][-1] < t_stop:
@@ -504,16 +517,25 @@ def quadrant_step(wave, source):
     return step
 
 
+def band_step(wave, source):
+    require_columns(wave, ("band0",), source)
+    return step_time(wave["time"], wave["band0"], source)
+
+
 def bench_settle(folder, options):
     up = settled_error(folder, "up", code_step, options)
     down = settled_error(folder, "down", code_step, options)
     quadrant = settled_error(folder, "quadrant", quadrant_step, options, same_window=True)
+    # The state step ends where the quadrant step ends, so both read the same static run.
+    band = settled_error(folder, "band", band_step, options, same_window=True, final_state="quadrant")
     return [
         ("settle_error_deg", max(abs(up), abs(down))),
         ("settle_up_deg", up),
         ("settle_down_deg", down),
         ("settle_quadrant_deg", abs(quadrant)),
         ("settle_quadrant_signed_deg", quadrant),
+        ("settle_band_deg", abs(band)),
+        ("settle_band_signed_deg", band),
     ]
 
 
@@ -766,6 +788,7 @@ BENCHES = {
     "core": bench_core,
     "codes": bench_codes,
     "irr": bench_irr,
+    "edges": bench_edges,
     "settle": bench_settle,
     "power": bench_power,
     "stress": bench_stress,
@@ -791,6 +814,7 @@ def parser():
     bench("range", 10, "worst phase range of a quadrant")
     bench("core", 10, "phase range of the core alone between the string ends")
     bench("codes", 10, "phase steps and swing over the 32 codes")
+    bench("edges", 10, "output swing at codes across the span")
     irr = bench("irr", 10, "image rejection of adjacent quadrants")
     irr.add_argument("--drives", type=drive_list, required=True, help="LO drives in mVpp, e.g. 200,400,600")
     settle = bench("settle", 5, "phase error after a full-scale code step and a quadrant step")

@@ -1,4 +1,4 @@
-BIOPS settle: full-scale code steps and a quadrant step at 28 GHz, final phase from a static run
+BIOPS settle: full-scale code steps, a quadrant step and a tank state step at 28 GHz, final phase from a static run
 .include chain.spice
 
 * quadrant pins, stepped from quad to quad_to at step_at unless quad_to is -1
@@ -13,7 +13,7 @@ Rquad1 quad1_src quad1 200
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save lo_src_p lo_src_n out_p out_n code4 quad0 quad1
+save lo_src_p lo_src_n out_p out_n code4 quad0 quad1 band0
 
 * 0 to 31 and back, step at 0.5 ns, read at 10.5 ns
 alterparam code=0
@@ -44,8 +44,22 @@ let ref = v(lo_src_p)-v(lo_src_n)
 let out = v(out_p)-v(out_n)
 wrdata settle_quadrant.txt ref out quad0 quad1
 
-* final states held from the start
+* tank state 1 to 0 at code 16 in quadrant 2, which ends where the quadrant step ends
 alterparam quad_to=-1
+alterparam quad=2
+alterparam band=1
+alterparam band_to=0
+alterparam band_at=0.5n
+reset
+tran 1p 10.8n 0 1p
+let ref = v(lo_src_p)-v(lo_src_n)
+let out = v(out_p)-v(out_n)
+wrdata settle_band.txt ref out band0
+alterparam band=-1
+alterparam band_to=-1
+
+* final states held from the start
+alterparam quad=0
 alterparam code=31
 reset
 tran 1p 0.85n 0 1p

@@ -26,9 +26,21 @@ XQ1 col_p base_p emit gnd npn13G2 Nx=2
 XQ2 col_n base_n emit gnd npn13G2 Nx=2
 
 * cascodes, drains on the tank
-* 120u/0.13u: tank from about 100 to 245 fF per side over the string span (tank bench, tt), nothing added
-XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=120u l=0.13u ng=24
-XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=120u l=0.13u ng=24
+* 90u/0.13u: the capacitor bank sets the band, so the cascodes only need the arc within
+* one state, and their fixed drain capacitance bounds the top state. 120u held 26.5 GHz
+* without a bank but reached 86 deg at 29.5 GHz (ss_cold). With the drawn bank, 100u left
+* code 0 of the top state on its own resonance at 29.5 GHz (66 deg, tt).
+XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=90u l=0.13u ng=18
+XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=90u l=0.13u ng=18
+
+* feed-forward across the cascodes
+* At low codes the saturated cascode delays the pair current through its source pole. A
+* capacitor from each tank node to its own cascode source lets the tank swing lead that
+* node, which takes back the lag at code 0; at high codes the channel shorts it out.
+* 4.2u x 4.2u: about 27 fF, with the drawn drain-source coupling about 40 fF a side;
+* 24 fF more than the drawing gave 93 against 86 deg at 29.5 GHz (ss_cold, top state).
+XCF1 tank_n col_p cap_cmim w=4.2u l=4.2u
+XCF2 tank_p col_n cap_cmim w=4.2u l=4.2u
 
 * tail
 * 420u/0.5u: 4.2 mA, the cascode gm must push its source pole (gm over the source capacitance)

@@ -40,9 +40,9 @@ Pins
    * - vrefl, vrefh
      - input
      - string ends at vcc + 0.25 V and vcc + 1.0 V within plus and minus 25 mV, from the 3.3 V rail through 100 ohm (see Reference and supply tolerance)
-   * - quad[1:0], code[4:0]
+   * - quad[1:0], code[4:0], band[1:0]
      - input
-     - 1.2 V CMOS from the sg13g2 standard cells (high at least 1.08 V)
+     - 1.2 V CMOS from the sg13g2 standard cells (high at least 1.08 V); band[1:0] selects the tank state from the channel map below
    * - out_p, out_n
      - output
      - at least 300 mVpp differential into 70 fF per side at 28 GHz with a 400 mVpp LO, every code (out_swing); other frequencies and drives are not held to it
@@ -74,6 +74,46 @@ The phase word comes from phase_control, a serial port on the standard-cell supp
    * - quad[1:0], code[4:0]
      - output
      - to BIOPS
+
+Tank states and channel map
+---------------------------
+
+The tank carries a bank of two switched capacitor pairs under the fine DAC. Each bit is a
+cap_cmim from each tank node to a differential sg13_lv switch, whose nodes sit at vcc / 5 through
+rppd, so the gate at vcc stays within 1.32 V. band[1:0] reaches the switch gates through
+receivers on vcc. State 0 (band = 0) has every switch off and serves the top of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - band[1:0]
+     - Bank, per tank node
+     - Used for
+   * - 0
+     - 00
+     - both bits off, about 11 fF of switch capacitance
+     - 27.15 to 29.5 GHz: n257 from 27.15 GHz, n261
+   * - 1
+     - 01
+     - bit 0 on, about 19 fF through a 12 um switch
+     - 25.1 to 27.15 GHz: n257 below 27.15 GHz, n258 from 25.1 GHz
+   * - 2
+     - 10
+     - bit 1 on, about 30 fF through an 8 um switch
+     - not used by the map
+   * - 3
+     - 11
+     - both bits on
+     - 24.25 to 25.1 GHz (n258)
+
+The map is fixed per channel and the same at every corner, so no calibration picks the state.
+The LO frequency alone selects it: a channel at or above 27.15 GHz uses state 0, one from 25.1 GHz
+up to 27.15 GHz state 1, and one below 25.1 GHz state 3. States 0 and 1 both hold 90 degrees from
+27.0 to 27.3 GHz at every corner (the row overlap_n257), so a channel near the boundary keeps its
+range whichever state it runs in. State 2 (bit 1 alone) is left out of the map. Bit 1 has a small
+switch to keep state 0's off capacitance low, and its Q of about 4 costs more arc than its
+capacitance gains: state 1 reads more above 25.1 GHz and state 3 more below.
 
 Operating conditions
 --------------------

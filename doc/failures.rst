@@ -231,3 +231,21 @@ to 98.5 at 26.5 and 28 GHz (the core's configuration in the whole `.ci/run` of c
 Because the 29.5 GHz point now fails without any fault, the layout fault
 tank_single_cut could catch nothing, so that point is the row core_range_top and the fault is
 held to core_range at 26.5 and 28 GHz, where the single cut reads 50 to 57 degrees.
+
+The drawn bank loaded the top state
+-----------------------------------
+
+The first drawing of the bank, with 100 um cascodes, read 54.4 to 69.5 degrees at 29.5 GHz in
+state 0 (range bench, three corners), where scratch runs with a schematic bank had promised
+92 to 95. The four switch nodes carry 22 fF of wiring in all (6.2 to 7.2 fF each, to gnd, to the
+other node of their switch, to the gate lines and to the buffer bases), and with the switches
+off that wiring adds to the tank through the bank capacitors. Code 0 of state 0 sits close to
+its own resonance at 29.5 GHz, where the lag moves 3 to 6 degrees per fF. A copy of the
+extracted netlist without that wiring read 93.7 degrees at tt.
+
+Fix: cascodes of 90 um (18 fingers) instead of 100 um, which gives back about 8 fF a side. In a
+copy of the extracted netlist with two fingers a side deleted, state 0 then read 93.4 to 96.0
+degrees at 29.5 GHz and state 1 92.3 to 93.4 at 26.5 GHz over the three corners, and the
+redrawn core reads the figures in the README. A larger bit-1 switch for the n258 states was
+rejected for the same reason: 16 instead of 8 um cost 9 degrees at 29.5 GHz in state 0
+(doc/attempts/phase_range.rst, attempt 29).

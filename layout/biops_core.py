@@ -1,4 +1,4 @@
-"""biops_core layout: phase_shifter with output_buffer, drawn with klayout.db.
+"""biops_core layout: phase_shifter, tank_bank and output_buffer, drawn with klayout.db.
 
 Run with KLAYOUT_PATH set to the kit's klayout folder. Writes the GDS named on the
 command line (default build/layout/biops_core.gds).
@@ -18,8 +18,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers library SG13_dev
 PDK_ROOT = os.environ["PDK_ROOT"]
 CELLS_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 
-# Device sizes in um, by instance name in blocks/phase_shifter.spice (xshift) and
-# blocks/output_buffer.spice (xbuffer); the floorplan below follows them.
+# Device sizes in um, by instance name in blocks/phase_shifter.spice (xshift),
+# blocks/tank_bank.spice (xbank) and blocks/output_buffer.spice (xbuffer); the floorplan
+# below follows them.
 SIZES = {
     "xshift": {
         "XCC1 XCC2": {"w": 16.33, "l": 16.33},
@@ -28,8 +29,16 @@ SIZES = {
         "XRdrop": {"w": 0.5, "l": 3.62},
         "XMrep": {"w": 10.0, "l": 0.5, "ng": 1},
         "XQ1 XQ2": {"Nx": 2},
-        "XMC1 XMC2": {"w": 120.0, "l": 0.13, "ng": 24},
+        "XMC1 XMC2": {"w": 90.0, "l": 0.13, "ng": 18},
+        "XCF1 XCF2": {"w": 4.2, "l": 4.2},
         "XMT": {"w": 420.0, "l": 0.5, "ng": 42},
+    },
+    "xbank": {
+        "XC0P XC0N": {"w": 3.5, "l": 3.5},
+        "XM0": {"w": 12.0, "l": 0.13, "ng": 4},
+        "XC1P XC1N": {"w": 4.5, "l": 4.5},
+        "XM1": {"w": 8.0, "l": 0.13, "ng": 4},
+        "XR0P XR0N XR1P XR1N": {"w": 0.5, "l": 20.0},
     },
     "xbuffer": {
         "XCC1 XCC2": {"w": 10.0, "l": 10.0},
@@ -44,6 +53,7 @@ SIZES = {
     },
 }
 SHIFT = SIZES["xshift"]
+BANK = SIZES["xbank"]
 BUFFER = SIZES["xbuffer"]
 
 # GDS layers
@@ -95,7 +105,8 @@ def finger(size):
 NPN_PITCH = 7.1
 NPN_INNER = 3.55
 NPN_HALF = 3.35
-CASCODE_GAP = 0.85
+# The cascode gate bus must reach past the outer collector strap with room for one more tap.
+CASCODE_GAP = max(0.85, NPN_INNER + (SHIFT["XQ1 XQ2"]["Nx"] - 1) * NPN_PITCH + 2.0 - nmos_width(SHIFT["XMC1 XMC2"]))
 X_VTUNE = 0.45
 X_VBN = -0.45
 LINE_WIDTH = 0.5
@@ -115,11 +126,25 @@ X_RISER_SHIFT = X_GND + 4.4
 X_RISER_BUFFER = X_PTAP
 X_VCC = X_GND + 5.6
 X_EDGE = X_GND + 7.4
+# Bank control lines up the outer edges. On the right they keep 1 um from the base riser,
+# which they otherwise load with 2.7 fF.
+X_GATE0 = X_EDGE - 1.15
+X_GATE1 = -(X_VCC + 0.75)
+X_VBANK = {-1: -(X_EDGE - 0.28), 1: X_EDGE - 0.35}
 
 Y_SHIFT_TAIL = SHIFT["XCC1 XCC2"]["l"] + 3.1
 Y_SHIFT_PAIR = Y_SHIFT_TAIL + finger(SHIFT["XMT"]) + 4.5
 Y_CASCODE = Y_SHIFT_PAIR + 4.8
-Y_BUFFER_CAP = Y_CASCODE + finger(SHIFT["XMC1 XMC2"]) + 2.2
+# Capacitor bank over the cascodes, one row a bit, each switch on the axis with its two
+# capacitors centred on it. The MIM corners of the rows are at Y_CAP0 and Y_CAP1, and the
+# cut arrays from the switch to the bottom plates fill X_BANK_LINK to X_BANK_CAP.
+Y_BANK0 = Y_CASCODE + finger(SHIFT["XMC1 XMC2"]) + 2.6
+Y_CAP0 = Y_BANK0 + (finger(BANK["XM0"]) - BANK["XC0P XC0N"]["l"]) / 2
+Y_CAP1 = Y_CAP0 + BANK["XC0P XC0N"]["l"] + 2.2
+Y_BANK1 = Y_CAP1 + (BANK["XC1P XC1N"]["l"] - finger(BANK["XM1"])) / 2
+X_BANK_LINK = 1.45
+X_BANK_CAP = 3.3
+Y_BUFFER_CAP = Y_CAP1 + BANK["XC1P XC1N"]["l"] + 1.45
 Y_BUFFER_TAIL = Y_BUFFER_CAP + BUFFER["XCC1 XCC2"]["l"] + 2.0
 Y_BUFFER_PAIR = Y_BUFFER_TAIL + finger(BUFFER["XMT"]) + 4.5
 
@@ -187,9 +212,9 @@ class Core:
             counts[level] = columns * rows
         return counts
 
-    def pcell(self, name, x, y, **parameters):
+    def pcell(self, name, x, y, rotation=db.DTrans.R0, **parameters):
         cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
         return cell
 
     def npn_cell(self, x, y):
@@ -313,6 +338,13 @@ class Core:
         self.pcell("rppd", x, y, w=f"{size['w']}u", l=f"{size['l']}u", b=0)
         centre = x + size["w"] / 2
         return (centre, y - 0.28), (centre, y + size["l"] + 0.28)
+
+    def rppd_across(self, x, y, size):
+        """Straight rppd lying along x, body from x and centred on y; returns the centres of its
+        left and right terminals."""
+        self.pcell("rppd", x + size["l"], y - size["w"] / 2, rotation=db.DTrans.R90,
+                   w=f"{size['w']}u", l=f"{size['l']}u", b=0)
+        return (x - 0.28, y), (x + size["l"] + 0.28, y)
 
     def cmim(self, x, y, size):
         """MIM capacitor with its MIM corner at (x, y): top plate on TopMetal1, bottom on Metal5."""
@@ -478,13 +510,98 @@ def build(path):
         cx1, cy1, cx2, cy2 = core.cmim(x, Y_BUFFER_CAP, buffer_cap)
         if cy1 - 0.6 - y2 < 0.3:
             raise ValueError("the buffer cap's bottom plate reaches the tank plates")
-        core.metal(TM1, min(x1, cx1 - 0.04), y1, max(x2, cx2 + 0.04), cy1 + 1.0)
+        # A spine as wide as the bank capacitors joins the tank plate to the bank and the buffer
+        # cap. A plate over the whole side put more TopMetal1 over the substrate.
+        core.metal(TM1, side * X_BANK_CAP, y1, side * (X_BANK_CAP + BANK["XC0P XC0N"]["w"]), cy1 + 1.0)
+        core.metal(TM1, side * X_BANK_CAP, Y_CAP1, side * (X_BANK_CAP + BANK["XC1P XC1N"]["w"]), cy1 + 1.0)
         core.metal(TM1, x1 if side > 0 else x2, y1, side * X_EDGE, y2)
         core.pin(TM1, net, side * (X_EDGE - 1.5), y1, side * X_EDGE, y2)
         # bottom plate (buffer base) out to the riser
         outer = cx1 if side < 0 else cx2
         core.metal(M5, outer, cy2 - 0.6, side * (X_RISER_BUFFER + 0.5), cy2 + 0.6)
         core.array(M3, M5, side * X_RISER_BUFFER - 0.5, cy2 - 1.4, side * X_RISER_BUFFER + 0.5, cy2 + 0.6)
+
+    # Feed-forward caps beside the cascodes, top plates under the tank straps. Each bottom plate
+    # drops through cut arrays onto the far end of its own cascode's source bar.
+    feed = shift["XCF1 XCF2"]
+    feed_cuts = {}
+    for side, net in ((-1, "col_p"), (1, "col_n")):
+        device = mc[side]
+        edge = device["right"] if side > 0 else device["left"]
+        x = edge + 0.55 if side > 0 else edge - 0.55 - feed["w"]
+        feed_low = core.cmim(x, Y_CASCODE + 1.45, feed)[1]
+        core.metal(M2, edge - side * 0.3, Y_CASCODE + 0.05, edge + side * 0.1, device["source_top"])
+        feed_cuts[net] = core.array(M2, M5, edge, Y_CASCODE - 1.5, edge + side * 2.5, device["source_top"])
+        core.metal(M5, edge, Y_CASCODE - 1.5, edge + side * 2.5, feed_low)
+
+    # Capacitor bank, a row a bit. The switch sits on the axis with its source (bitN_n) left and
+    # its drain (bitN_p) right, and each climbs through cut arrays beside it to the bottom plate.
+    bias = BANK["XR0P XR0N XR1P XR1N"]
+    bank_cuts = {}
+    rows = ((0, Y_BANK0, Y_CAP0, BANK["XM0"], BANK["XC0P XC0N"], 3, 4, X_GATE0),
+            (1, Y_BANK1, Y_CAP1, BANK["XM1"], BANK["XC1P XC1N"], 2, 3, X_GATE1))
+    bias_high = {}
+    for bit, y, cap_y, switch, cap, source_rows, drain_rows, x_gate in rows:
+        width = nmos_width(switch)
+        sw = core.nmos(-width / 2, y, switch, source_rows=source_rows, drain_rows=drain_rows)
+        link_high = cap_y + cap["l"] + 0.6
+        core.metal(M2, -X_BANK_LINK - 0.1, y + 0.05, sw["left"] + 0.3, sw["source_top"])
+        core.metal(M2, sw["strips"][-2], sw["top"] + 0.25, X_BANK_LINK + 0.1, sw["top"] + 0.65)
+        # two more Via1 cuts on the drain bar, one of them on a stub past the last drain strip
+        core.metal(M1, sw["strips"][-2], sw["top"] + 0.25, sw["right"] - 0.095, sw["top"] + 0.65)
+        for x in (0.0, sw["right"] - 0.24):
+            core.box(CUT[1], x - 0.095, sw["top"] + 0.355, x + 0.095, sw["top"] + 0.545)
+        vias = {-1: 3 * source_rows, 1: 2 * drain_rows + 2}
+        y_bias = y + finger(switch) / 2
+        for side, net in ((-1, f"bit{bit}_n"), (1, f"bit{bit}_p")):
+            x = X_BANK_CAP if side > 0 else -X_BANK_CAP - cap["w"]
+            core.cmim(x, cap_y, cap)
+            links = core.array(M2, M5, side * X_BANK_LINK, y + 0.1, side * (X_BANK_CAP - 0.1), link_high)
+            bank_cuts[net] = {1: vias[side], **links}
+
+            # bias resistor out to the vbank line at the edge
+            start = X_BANK_CAP + 0.55
+            if side > 0:
+                switch_end, line_end = core.rppd_across(start, y_bias, bias)
+            else:
+                line_end, switch_end = core.rppd_across(-start - bias["l"], y_bias, bias)
+            core.stack(switch_end[0], y_bias, M1, M2)
+            core.hwire(M2, side * (X_BANK_CAP - 0.2), switch_end[0], y_bias, 0.4)
+            core.hwire(M1, line_end[0], X_VBANK[side], y_bias, 0.4)
+            core.stack(X_VBANK[side], y_bias, M1, M3)
+            bias_high[side] = max(bias_high.get(side, y_bias), y_bias)
+
+        # Gate line in from its own edge. The lower row's gate climbs beside the switch on Metal1
+        # to a lane between the rows, because a line along the top edge of the tank plate doubled
+        # its coupling to tank_p.
+        if bit == 0:
+            lane, riser = Y_CAP1 - 1.1, sw["right"] + 0.235
+            core.metal(M1, sw["right"] - 0.22, sw["gate_y"] - 0.13, riser + 0.08, sw["gate_y"] + 0.13)
+            core.vwire(M1, riser, sw["gate_y"] - 0.13, lane, 0.16)
+            core.stack(riser, lane, M1, M2)
+            core.hwire(M2, riser, x_gate, lane, 0.4)
+        else:
+            lane = sw["gate_y"]
+            core.stack(0.0, lane, M1, M2)
+            core.hwire(M2, 0.0, x_gate, lane, 0.4)
+        core.stack(x_gate, lane, M2, M3)
+        core.vwire(M3, x_gate, -0.6, lane + 0.2, LINE_WIDTH)
+        core.pin(M3, f"gate{bit}", x_gate - LINE_WIDTH / 2, -0.6, x_gate + LINE_WIDTH / 2, 0.4)
+
+    # substrate ties beside the switches, joined to the tie along the cascode drains
+    tie_low = mc[1]["top"] + 1.8
+    tie_high = Y_BANK1 + finger(BANK["XM1"]) + 1.0
+    for side in sides:
+        inner, outer = sorted((side * 1.8, side * 2.3))
+        core.ptap(inner, tie_low, outer, tie_high)
+        core.metal(M1, inner + 0.07, mc[1]["top"] + 1.1, outer - 0.07, tie_low + 0.1)
+
+    # vbank up both edges, joined along the lower edge
+    for side, x in X_VBANK.items():
+        core.vwire(M3, x, -1.45, bias_high[side] + 0.2, LINE_WIDTH)
+        core.stack(x, -1.2, M2, M3)
+    core.hwire(M2, X_VBANK[-1], X_VBANK[1], -1.2, 0.5)
+    core.pin(M3, "vbank", X_VBANK[1] - LINE_WIDTH / 2, -0.6, X_VBANK[1] + LINE_WIDTH / 2, 0.4)
 
     # buffer tail on the axis, replica NMOS at its right
     btail = buffer["XMT"]
@@ -598,6 +715,7 @@ def build(path):
     options.add_cell(core.top.cell_index())
     core.layout.write(path, options)
     core.tank_cuts, core.out_cuts = tank_cuts, out_cuts
+    core.bank_cuts, core.feed_cuts = bank_cuts, feed_cuts
     return core
 
 
@@ -607,5 +725,5 @@ if __name__ == "__main__":
     core = build(target)
     box = core.top.dbbox()
     print(f"{target}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    for net, counts in {**core.tank_cuts, **core.out_cuts}.items():
+    for net, counts in {**core.tank_cuts, **core.out_cuts, **core.bank_cuts, **core.feed_cuts}.items():
         print(f"{net}: cuts by level " + ", ".join(f"{CUT_NAMES[level]} {count}" for level, count in sorted(counts.items())))

@@ -290,6 +290,31 @@ def test_cli_codes(tmp_path):
     assert figures["swing_spread_db"] == pytest.approx(20 * math.log10(524 / 400), abs=0.02)
 
 
+def write_edges(folder, swings, skip=()):
+    for code, swing in zip(measure.EDGE_CODES, swings):
+        if code in skip:
+            continue
+        t = uneven_time(0.5e-9, seed=code)
+        write_wave(folder / f"edges_c{code}.txt", {"time": t, "ref": tone(t, 0.2, 0), "out": tone(t, swing / 2000, 3.0 * code)})
+
+
+@pytest.mark.parametrize("swings, low, high", [
+    ((480, 520, 540, 410, 290), 290, 540),
+    ((290, 520, 540, 410, 480), 290, 540),
+])
+def test_cli_edges_lowest_swing_at_either_end(tmp_path, swings, low, high):
+    write_edges(tmp_path, swings)
+    code, figures, stderr = run_cli(tmp_path, "edges")
+    assert code == 0, stderr
+    assert figures["min_swing_mvpp"] == pytest.approx(low, rel=0.005)
+    assert figures["max_swing_mvpp"] == pytest.approx(high, rel=0.005)
+
+
+def test_cli_edges_missing_code(tmp_path):
+    write_edges(tmp_path, (480, 520, 540, 410, 290), skip=(16,))
+    assert_fails(tmp_path, ["edges"], "edges_c16.txt", "file not found")
+
+
 # Failures through the command line and the library
 
 def test_missing_file(tmp_path):
@@ -408,18 +433,25 @@ def settle_lag(t, settled):
 
 
 def write_settle(folder, up=(103.0, 100.0), down=(48.5, 50.0), quadrant=(197.5, 200.0),
-                 quadrants=(0, 2), spacing=0.3e-9, skip=()):
-    for name, (settled, final) in (("up", up), ("down", down), ("quadrant", quadrant)):
+                 quadrants=(0, 2), spacing=0.3e-9, skip=(), band=201.0, band_steps=1):
+    band_lag = band if band is not None else quadrant[0]
+    for name, (settled, final) in (("up", up), ("down", down), ("band", (band_lag, None)), ("quadrant", quadrant)):
         t = uneven_time(5e-9, seed=len(name))
         columns = {"time": t, "ref": tone(t, 0.4, 0), "out": 0.2 * np.cos(2 * np.pi * FREQ * t - np.radians(settle_lag(t, settled)))}
         if name == "quadrant":
             boundaries = [SETTLE_STEP + spacing * index for index in range(len(quadrants) - 1)]
             columns["quad0"] = pulse_pin(t, [HIGH * (q & 1) for q in quadrants], boundaries)
             columns["quad1"] = pulse_pin(t, [HIGH * (q >> 1) for q in quadrants], boundaries)
+        elif name == "band":
+            # state 1 to state 0: band0 falls, as often as asked
+            levels = [HIGH if index % 2 == 0 else 0.0 for index in range(band_steps + 1)]
+            columns["band0"] = pulse_pin(t, levels, [SETTLE_STEP + spacing * index for index in range(band_steps)])
         else:
             columns["code4"] = pulse_pin(t, [0.0, HIGH] if name == "up" else [HIGH, 0.0], [SETTLE_STEP])
         if f"settle_{name}.txt" not in skip:
             write_wave(folder / f"settle_{name}.txt", columns)
+        if name == "band":
+            continue
         if name == "quadrant":
             # the static run drifts, so only the step's own window gives `final`
             t = uneven_time(5e-9, seed=9)
@@ -441,7 +473,30 @@ def test_cli_settle(tmp_path):
     assert figures["settle_error_deg"] == pytest.approx(3, abs=0.05)
     assert figures["settle_quadrant_signed_deg"] == pytest.approx(-2.5, abs=0.05)
     assert figures["settle_quadrant_deg"] == pytest.approx(2.5, abs=0.05)
+    assert figures["settle_band_signed_deg"] == pytest.approx(1, abs=0.05)
+    assert figures["settle_band_deg"] == pytest.approx(1, abs=0.05)
     assert "quadrant 0 to 2" in stderr
+
+
+def test_cli_settle_band_step_reads_the_quadrant_final_run(tmp_path):
+    write_settle(tmp_path, quadrant=(197.5, 203.0), band=200.0)
+    code, figures, stderr = run_cli(tmp_path, "settle", "--after-ns", "2")
+    assert code == 0, stderr
+    assert figures["settle_band_signed_deg"] == pytest.approx(-3, abs=0.05)
+    assert figures["settle_band_deg"] == pytest.approx(3, abs=0.05)
+
+
+def test_cli_settle_band_needs_one_step(tmp_path):
+    write_settle(tmp_path, band_steps=2)
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_band.txt", "crosses 0.6 V 2 times")
+
+
+def test_cli_settle_band_pin_missing(tmp_path):
+    write_settle(tmp_path)
+    wave = measure.read_wave(tmp_path / "settle_band.txt")
+    del wave["band0"]
+    write_wave(tmp_path / "settle_band.txt", wave)
+    assert_fails(tmp_path, ["settle", "--after-ns", "2"], "settle_band.txt", "no column 'band0'")
 
 
 @pytest.mark.parametrize("up, down, worst", [((99.0, 100.0), (54.0, 50.0), 4.0), ((104.0, 100.0), (49.0, 50.0), 4.0)])

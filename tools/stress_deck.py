@@ -20,13 +20,21 @@ LO_VPP = 0.6
 LO_NS = 0.85
 STEP_PS = 0.75
 
-# each end code across its own tank resonance (about 35 GHz at code 0, 23 GHz at code 31) and the band edges
-SWEEPS = {0: [24.25, 29.5, 33, 35, 37, 39], 31: [20, 21.5, 23, 24.25, 29.5]}
+# Each end code across its own tank resonance in every tank state, and the band edges. The
+# bank moves code 0's resonance from about 36 GHz (state 0) to about 30 GHz (state 3) and code
+# 31's from about 24 to 20 GHz; 2.5 GHz steps are half the tank's bandwidth.
+STATES = (0, 1, 2, 3)
+SWEEPS = {0: [24.25, 29.5, 32, 34.5, 37], 31: [19.5, 22, 24.25, 29.5]}
 
-# Mid codes at the LO frequency where their own tank resonates, so the tank swing
+# Mid codes at the LO frequency where their own tank resonates in state 0, so the tank swing
 # and the output-buffer bases are at their largest: code 29 near 24.25 GHz, code 16
 # near 28 GHz and code 12 near 29.5 GHz (tank f0 against vtune at tt, string taps).
 RESONANT = [(29, 24.25), (16, 28), (12, 29.5)]
+
+# Tank state steps between the two ends of the bank with the LO on at code 31's resonance in
+# state 0. The switch nodes recharge through their bias resistors within about 1 ns.
+BAND_STEPS = [(0, 3), (3, 0)]
+BAND_STEP_NS = 3
 
 # Full-scale code steps at code 31's own resonance, where the cascode gate to drain
 # is highest. The closing lines move about 2 ns after the pins and the opening lines
@@ -126,13 +134,16 @@ def ghz_label(ghz):
 
 
 def lo_part(lets, names):
-    out = ["* LO on, each end code through its own tank resonance and the band edges, then mid codes at theirs",
+    out = ["* LO on, in every tank state each end code through its own tank resonance and the band edges,",
+           "* then mid codes at theirs in state 0",
            f"alterparam drive={LO_VPP}", "alterparam step_to=-1"]
-    states = [(code, ghz) for code, band in SWEEPS.items() for ghz in band] + RESONANT
-    for code, ghz in states:
-        out += [f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
+    states = [(state, code, ghz) for state in STATES for code, band in SWEEPS.items() for ghz in band]
+    states += [(0, code, ghz) for code, ghz in RESONANT]
+    for state, code, ghz in states:
+        out += [f"alterparam band={state}", f"alterparam code={code}", f"alterparam flo_ghz={ghz}",
                 "reset", f"tran {STEP_PS}p {LO_NS}n 0 {STEP_PS}p", *lets,
-                f"wrdata stress_lo_c{code}_f{ghz_label(ghz)}.txt " + " ".join(names), ""]
+                f"wrdata stress_lo_s{state}_c{code}_f{ghz_label(ghz)}.txt " + " ".join(names), ""]
+    out += ["alterparam band=-1", ""]
     return out, len(states) * LO_NS
 
 
@@ -144,12 +155,20 @@ def step_part(lets, names):
                 "reset", f"tran {STEP_PS}p {STEP_NS}n 0 {STEP_PS}p", *lets,
                 f"wrdata stress_step_c{start}_c{final}.txt " + " ".join(names), ""]
     out += ["alterparam step_to=-1", ""]
-    return out, len(STEPS) * STEP_NS
+    out += ["* tank state steps at code 31"]
+    for start, final in BAND_STEPS:
+        out += ["alterparam code=31", f"alterparam band={start}", f"alterparam band_to={final}",
+                f"alterparam band_at={STEP_AT_NS}n",
+                "reset", f"tran {STEP_PS}p {BAND_STEP_NS}n 0 {STEP_PS}p", *lets,
+                f"wrdata stress_step_s{start}_s{final}.txt " + " ".join(names), ""]
+    out += ["alterparam band=-1", "alterparam band_to=-1", ""]
+    return out, len(STEPS) * STEP_NS + len(BAND_STEPS) * BAND_STEP_NS
 
 
 def ramp_part(lets, names):
-    out = ["* supply ramps with the LO off, every order of vcc, vddh, vrefl and vrefh",
-           "alterparam drive=0", "alterparam code=31", "alterparam step_to=-1",
+    # State 3 holds both bank switch gates at vcc while their nodes follow vbank up.
+    out = ["* supply ramps with the LO off, every order of vcc, vddh, vrefl and vrefh, tank state 3",
+           "alterparam drive=0", "alterparam code=31", "alterparam step_to=-1", "alterparam band=3",
            f"alterparam ramp={RAMP_NS}n",
            "alterparam from_vcc=0", "alterparam from_vddh=0", "alterparam from_refl=0", "alterparam from_refh=0"]
     stop = len(SUPPLIES) * RAMP_NS + 4
@@ -176,7 +195,7 @@ def main(argv=None):
 
     subcircuits = read_subcircuits()
     top = ["vcc", "vddh", "0", "lo_p", "lo_n", "ibias", "vrefl", "vrefh", "quad0", "quad1",
-           "code0", "code1", "code2", "code3", "code4", "out_p", "out_n"]
+           "code0", "code1", "code2", "code3", "code4", "band0", "band1", "out_p", "out_n"]
     devices = []
     flatten(subcircuits, "biops", "xdut", top, devices, drawn_cells())
     lo_lets, lo_names = probes(devices, ("lv", "npn"))

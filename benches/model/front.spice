@@ -30,7 +30,12 @@ Ctune vtune 0 {ctune}
 xinput vcc 0 ibias lo_p lo_n lo_buf_p lo_buf_n input_buffer
 xpoly vcc 0 ibias lo_buf_p lo_buf_n i_p i_n q_p q_n polyphase
 xselect vcc 0 ibias i_p i_n q_p q_n quad0 quad1 sel_p sel_n quadrant_select
-xcore vcc 0 ibias sel_p sel_n vtune tank_p tank_n out_p out_n biops_core
+xcore vcc 0 ibias sel_p sel_n vtune tank_p tank_n out_p out_n gate0 gate1 vbank biops_core
+
+* band pins low: the top tank state, which the channel map picks at 28 GHz
+Vband0 band0 0 0
+Vband1 band1 0 0
+xband vcc 0 band0 band1 gate0 gate1 vbank band_driver
 
 xtank_p vcc tank_p coil
 xtank_n vcc tank_n coil

@@ -68,10 +68,13 @@ def chain_fragment(folder):
                 found.add(target)
                 if target == "biops.spice":
                     lines.append(f".include {top}\n")
+                elif target == "channel_map.spice":
+                    lines.append(f".include {os.path.join(BENCHES, target)}\n")
                 continue
             lines.append(line)
-    if found != {"biops.spice", "biops_core.spice"}:
-        raise BenchError(f"benches/chain.spice includes {sorted(found)}, expected biops.spice and biops_core.spice")
+    if found != {"biops.spice", "biops_core.spice", "channel_map.spice"}:
+        raise BenchError(f"benches/chain.spice includes {sorted(found)}, "
+                         "expected biops.spice, biops_core.spice and channel_map.spice")
     path = os.path.join(folder, "chain_sources.spice")
     with open(path, "w") as handle:
         handle.writelines(lines)

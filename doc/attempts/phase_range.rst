@@ -154,3 +154,58 @@ costs about 8 degrees at 28 GHz (tank 2.7, cascode gates 2.5 to 3.3, bases 2.3, 
 have not found a change that wins both band edges at once: a smaller coil or narrower cascodes
 move the arc up in frequency and take the 1 degree of margin at 26.5 GHz and ss_cold
 (attempts 7 and 9).
+
+Tank bank
+---------
+
+One span cannot hold 26.5 and 29.5 GHz, so the tank gets a bank of switched capacitor pairs
+under the DAC. Each attempt below is a scratch run outside the repository: quadrant 0 at codes 0
+and 31 on the whole chain with the core extracted with resistance (the drawing of commit
+b0ed9c1), trap at 0.75 ps. A narrower cascode was made by deleting fingers from that extracted
+netlist, which leaves their wiring in place, and the bank and the feed-forward capacitors were
+schematic devices added at the tank and cascode-source nodes. Figures are ss_cold, where the arc
+is shortest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ss_cold (degrees)
+     - Result
+   * - 21
+     - The drawn core as it stands, for reference
+     - 85.9 at 29.5 GHz
+     - Short at the top of n257.
+   * - 22
+     - Cascodes cut from 120 to 100 um, no bank
+     - 91.1 at 29.5, 87.4 at 28, 76.1 at 26.5 GHz
+     - The top state needs less fixed capacitance, and a narrower cascode gives it without a smaller coil.
+   * - 23
+     - 100 um cascodes and two bits of 19 and 37 fF a side (12u and 20u switches)
+     - 84.3 at 29.5 GHz with every switch off; 78.0 at 28 and 87.3 at 26.5 GHz with bit 0 on
+     - Short in both states. The switches' off capacitance (about 16 fF a side) costs more than the narrower cascode gained, and the 20u switch still has Q near 9.
+   * - 24
+     - 80 and 90 um cascodes with the bank of attempt 23
+     - 86.7 and 88.4 at 29.5 GHz
+     - Short. Below 100 um the code-31 end runs out of swing.
+   * - 25
+     - A feed-forward capacitor from each tank node to its own cascode source, 8 and 16 fF, on the drawn core without a bank
+     - 88.1 and 88.9 at 29.5, 94.8 and 98.4 at 26.5 GHz
+     - Large gain at the low end. Deleting the drawn core's own 16.6 fF of drain-to-source wiring coupling cost 6.6 degrees at 29.5 GHz instead of gaining, which pointed here.
+   * - 26
+     - 100 um cascodes with 16 fF feed-forward, no bank
+     - 99.8 at 29.5, 95.4 at 28, 82.8 at 26.5 GHz
+     - The top state now has room for the bank's off capacitance.
+   * - 27
+     - As 26 with bit 0 of 19 fF (8u switch) and bit 1 of 30 fF (8u switch)
+     - 93.6 at 29.5 and 97.5 at 28 GHz (state 0); 90.6 at 26.5 GHz (state 1)
+     - State 1 is marginal at 26.5 GHz with the bit-0 switch at Q 7.
+   * - 28
+     - As 27 with 24 fF feed-forward and a 12u bit-0 switch
+     - State 0: 93.2 / 101.3 / 99.0 at 29.5 / 28 / 27.25 GHz. State 1: 95.4 / 94.2 at 26.5 / 27.25 GHz. tt and ff_hot hold 92.1 or more in both.
+     - Taken into the schematic and the drawing.
+   * - 29
+     - As 28 with a 16u bit-1 switch, for the n258 states
+     - 84.2 at 29.5 GHz (state 0), 86.3 at tt
+     - Rejected. Three more fF of off capacitance cost 9 degrees, because code 0 in state 0 sits close to its own resonance at 29.5 GHz, where the lag moves about 3 degrees per fF.
