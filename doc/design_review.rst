@@ -181,6 +181,35 @@ the README, whose figures are in its results table.
      - Every chain bench prints the CPU time of each ngspice process it starts, and every ngspice process waits for one of a machine-wide pool of slots, one per core, so the configurations and parts never oversubscribe the machine. The planted fault code_bits_crossed is aimed at a tap check of the model at the operating points (model_taps) instead of the whole model bench, the model bench cuts its block runs into eight decks with the long chain reference first, and the tank bench, which no row reads, moved out of the sign-off configuration. Every part runs with the KLU solver and reruns a state that fails under it with the sparse one, and the benches that sign-off starts last take freed slots first. The run took 53.1 minutes and 400 CPU-minutes, inside the landing's limit, but the settled readings keep it above 45 minutes (doc/attempts/ci_time.rst).
      - the per-bench table in the README, made by `make bench-time` from the sign-off run; ci_time in signoff/pending
 
+Review of the tank bank
+-----------------------
+
+Rows 24, 25, 28, 29 and 31 of the review of the core redrawn with resistance, with what was done
+and the run that covers each. "The sign-off run" is the whole `.ci/run` in a clean clone named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fix
+     - Run or row that shows it
+   * - 24: the code steps bunch at the band's lower edge (16.9 degrees at 24.25 GHz)
+     - The lowest tank state serves 24.25 GHz, and its code sweep is held by own rows (low_phase_step, low_phase_monotonic, low_out_swing, low_swing_flatness) at typical. The largest step falls to 8.5 degrees, still over 8, and is listed.
+     - codes at 24.25 GHz in the sign-off run; low_phase_step in signoff/pending
+   * - 25: the swing at the upper band edge falls under 300 mVpp with a 200 mVpp LO
+     - An own row (edge_swing, edges bench) reads codes 0, 8, 16, 24 and 31 at 24.25 and 29.5 GHz with a 200 mVpp LO at every corner, and the datasheet's pin table says where its 300 mVpp holds. The row is short by a few mVpp and is listed.
+     - edge_swing in the sign-off run; edge_swing in signoff/pending
+   * - 28: the selector's lag moves with code, because the core's input loads it differently
+     - Not isolated. The feed-forward capacitors across the cascodes gave far more arc (about 7 degrees at 26.5 GHz and ss_cold) than the 0.1 degree of this pull, so the selector was left as it is.
+     - range at every corner in the sign-off run
+   * - 29: one tuning span cannot hold n257, and a smaller coil does not buy the upper edge
+     - Two switched capacitor pairs under the DAC with a fixed channel map: state 0 (every switch off) from 27.15 GHz, state 1 from 25.1 GHz, state 3 below. The cascodes are 90 um, so state 0 carries less fixed capacitance than the first drawing even with the bank's off capacitance, and feed-forward capacitors from each tank node to its cascode source take back code 0's lag. States 0 and 1 both hold 90 degrees from 27.0 to 27.3 GHz at every corner. n258 stays under 90 degrees (stretch, listed).
+     - phase_range and overlap_n257 at every corner, core_range in the core's configuration, overlap_n258 and phase_range_band printed, the planted fault band_bit_stuck
+   * - 31: the swing spread over the codes exceeds 3 dB
+     - No change to the buffer. The narrower cascodes and the feed-forward capacitors raise the swing at code 31, and the spread at 28 GHz in state 0 falls to about 2 dB.
+     - swing_flatness at every corner in the sign-off run
+
 Model, control logic and faults
 -------------------------------
 

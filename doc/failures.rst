@@ -249,3 +249,14 @@ degrees at 29.5 GHz and state 1 92.3 to 93.4 at 26.5 GHz over the three corners,
 redrawn core reads the figures in the README. A larger bit-1 switch for the n258 states was
 rejected for the same reason: 16 instead of 8 um cost 9 degrees at 29.5 GHz in state 0
 (doc/attempts/phase_range.rst, attempt 29).
+
+Device stress with the bank
+---------------------------
+
+The sign-off run of commit f3fc7bf, the first with the bank, missed two stress rows that had
+held before. The bank's bit-1 switch reaches 1.376 V between two terminals at ff_hot (1.321 V at
+tt) during the tank state step from 3 to 0 with a 600 mVpp LO, and the phase-shifter pair's
+base-collector junction reaches 0.415 V forward at ss_cold during the full-scale code step from 0
+to 31. The first comes from the switch gate falling while its nodes still carry the large
+state-3 tank swing, the second from the larger tank swing that the narrower cascodes and the
+feed-forward capacitors give. Neither has a fix yet, and both are listed.
