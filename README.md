@@ -27,36 +27,34 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit b0ed9c1 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic. Every bench integrates with method=trap at a step that its own convergence record holds (doc/convergence.rst), and the codes bench and the model's chain reference read settled codes (doc/settled.rst). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C). The datasheet (doc/datasheet.rst) has the rows with their limits, and doc/layout.rst the core's own rows.
+The figures below come from the whole sign-off run of commit f3fc7bf in a clean clone with an empty HOME (`.ci/run`), the first with the tank bank, with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. That run failed on two stress rows (below). The convergence and settled records (doc/convergence.rst, doc/settled.rst) were made on the core before the bank and have not been made again (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant (unmet at 29.5 GHz, listed) | at least 90 deg | 93.3 / 95.5 / 88.3 | 91.1 / 92.7 / 85.9 | 94.1 / 96.4 / 88.1 |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 72.5 / 81.8 / 88.7 | 70.8 / 80.1 / 86.8 | 74.1 / 83.0 / 89.6 |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.72, 0.84 | 5.19, 0.49 | 6.54, 0.76 |
-| out_swing, swing_flatness (unmet, listed) at 28 GHz | at least 300 mVpp, at most 3 dB | 383, 2.97 | 330, 3.19 | 395, 3.04 |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 63.8 / 61.9 / 62.2 | 71.9 / 47.6 / 37.7 | 39.2 / 47.1 / 62.5 |
-| irr_mismatch, worst of 10 samples at 24.25 / 27 / 29.5 GHz | at least 25 dB | 33.0 / 32.9 / 32.5 | | |
-| irr_30 (stretch) | at least 30 dB | met, 32.5 at worst | | |
-| core_range (own row, core alone) at 26.5 / 28 GHz, core_range_top at 29.5 GHz (unmet, listed) | at least 90 deg | 95.8 / 97.6 / 90.0 | 93.4 / 94.5 / 87.4 | 96.6 / 98.5 / 89.9 |
-| settle, settle_quadrant (own row) | at most 2 deg | 0.70, 0.008 | 0.65, 0.09 | 1.47, 0.03 |
-| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.246, 3.405, 0.371 | 1.208, 3.232, 0.387 | 1.268, 3.582, 0.359 |
-| power | at most 36 mW | 32.3 | | |
-| irr_drive (own row) at 24.25 / 27 / 29.5 GHz, 400 and 600 mVpp | at least 25 dB | 47.2 / 55.4 / 53.3 | | |
-| quiet (own row) | at most 10 mV | 0.004 | 0.003 | 0.003 |
-| model | at most 3 deg | 1.55 | | |
-| model_taps (own row) | at most 1 mV | 0.01 | | |
-| logic_bench, logic_reset | 0 | 0, 0 | | |
-| logic_setup, logic_hold (slow and fast corner, 5 % derate), logic_route | at least 0 ns, 0 | 6.09 ns, 0.199 ns, 0 | | |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 92.1 / 100.3 / 96.0 | 91.1 / 99.2 / 93.7 | 91.0 / 99.7 / 95.3 |
+| overlap_n257 (own row), states 0 and 1 at 27.0 and 27.3 GHz | at least 90 deg | 93.9 or more | 92.4 or more | 92.7 or more |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 71.7 / 77.8 / 84.7 | 70.1 / 74.1 / 85.3 | 70.7 / 78.2 / 83.0 |
+| overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 73.1 to 78.9 | | |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 5.53, 0.93 | 6.85, 0.57 | 5.81, 1.37 |
+| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 445, 2.08 | 389, 2.33 | 461, 2.02 |
+| low_* (own rows), state 3 at 24.25 GHz: largest step (unmet, listed), smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 8.52, 0.37, 331, 0.72 | | |
+| edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 298.0 / 292.7 | 279.9 / 238.5 | 283.2 / 311.4 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 67.5 / 63.1 / 60.7 | 76.2 / 48.8 / 38.6 | 41.6 / 48.7 / 63.3 |
+| irr_mismatch, worst of 10 samples | at least 25 dB | 32.6 | | |
+| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 96.0 / 104.3 / 100.0 | 95.2 / 103.4 / 97.0 | 94.8 / 103.6 / 99.5 |
+| settle, settle_quadrant, settle_band (own rows) | at most 2 deg | 0.69, 0.008, 0.003 | 0.66, 0.06, 0.001 | 1.27, 0.02, 0.003 |
+| lv_stress (unmet, listed), hv_stress, npn_bc_forward (unmet, listed) | at most 1.32, 3.6, 0.4 V | 1.321, 3.405, 0.399 | 1.263, 3.232, 0.415 | 1.376, 3.583, 0.389 |
+| power | at most 36 mW | 32.5 | | |
+| irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.1 / 54.2 / 53.8 | | |
+| quiet (own row) | at most 10 mV | 0.08 | 0.11 | 0.05 |
+| model, model_taps (own row) | at most 3 deg, 1 mV | 1.86, 0.01 | | |
 
-The planted faults were all caught: q_crossed by function_tt, code_bits_crossed by model_taps, phase_word_order by logic_bench, cascode_gate_open by LVS and tank_single_cut by core_range.
+The logic rows ran green in the same run: logic_bench 0, logic_reset 0, setup slack 6.09 ns, hold slack 0.199 ns, 0 route violations. Every planted fault was caught: q_crossed, code_bits_crossed, phase_word_order, band_bit_stuck (phase_range), cascode_gate_open (LVS) and tank_single_cut (core_range).
 
-Three rows fall short, all at the top of the band or in the swing spread. At 29.5 GHz one tuning span of the tank cannot also hold 26.5 GHz at ss_cold, both in the chain (phase_range) and in the core alone driven as the chain drives it (core_range_top); this waits for a capacitor bank under the fine DAC. The swing spread over the codes is 2.97 dB at tt but 3.19 dB at ss_cold, with three attempts in doc/attempts/swing_flatness.rst. Compared with the run of the previous commit, the converged setting reads the arc at 29.5 GHz about 4 degrees higher (gear at 1 ps damped the tank), and the string's split lowest segment brings the largest code step at ff_hot from 8.18 to 6.54 degrees. The core's own row now reads about 13 degrees less than before, because its bench drives the core with the chain's swing instead of three times it (doc/failures.rst).
+The bank brings the whole of n257 over 90 degrees at every corner and the swing spread under 3 dB. It also costs two stress rows that held before: the bank's bit-1 switch reaches 1.376 V at ff_hot during a state step from 3 to 0, and the larger tank swing puts the phase-shifter pair's base-collector junction 0.415 V forward at ss_cold during a full-scale code step (doc/failures.rst). Both are listed with the band-edge swing, the lowest state's largest step, the CI time and the parts that do not carry the band pins yet.
 
-Outside CI, the settled record (`make settled`, doc/settled.rst) shows that codes 8, 16 and 24 read at 6.85 ns agree with a reading 10 ns later within 0.25 degrees at every corner, and the convergence record (`make convergence`, doc/convergence.rst) that every figure of every bench stays within its tolerance at half the step, except image rejection near 60 dB, where a 0.3 dB change is a few thousandths of a degree of quadrature (listed). The string-end and coil crossings (doc/crossings.rst), the mismatch record of 100 samples (doc/mismatch.rst) and the datasheet's curves come from earlier drawings of the core with gear at 1 ps and wait for a rerun.
-
-Only a last line of `SIGNOFF PASS` is signed off. In the run above both configurations ended in `SIGNOFF OPEN`: what failed (phase_range, swing_flatness, core_range_top) stands in signoff/pending, with the stretch row, the image-rejection convergence, the crossings and curves reruns, the CI time and the slow settling after a one-code step (about 20 ns to 0.3 degrees at mid codes, doc/datasheet.rst).
+Only a last line of `SIGNOFF PASS` is signed off.
 
 ## Running it
 
@@ -101,40 +99,43 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit b0ed9c1 in a clean clone with an empty HOME took 53.1 minutes on this machine's 8 cores with nothing else running (`make test` 3184 s), and both configurations ended in SIGNOFF OPEN. That is inside the 60 minute limit but misses the 45 minutes asked before the tank bank, so it is listed (ci_time, four attempts in doc/attempts/ci_time.rst). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit f3fc7bf in a clean clone with an empty HOME took about 100 minutes on this machine's 8 cores (the span below is 1:39:38) and failed: the chain configuration ended in SIGNOFF FAIL on lv_stress and npn_bc_forward, and the core's configuration in SIGNOFF PASS. A scratch codes run of ours shared the cores for the run's first 30 minutes. The run is far over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
-| extraction | biops | 1 | CPU not measured | 0:03 | 0:03 |
-| rotate | biops | 3 | 15.0 | 10:59 | 10:59 |
-| range | biops | 18 | 45.1 | 6:15 | 9:28 |
-| codes | biops | 3 | 153.9 | 30:29 | 30:41 |
-| irr | biops | 39 | 71.4 | 13:09 | 30:26 |
-| settle | biops | 3 | 19.1 | 17:36 | 17:44 |
-| power | biops | 1 | 0.1 | 4:35 | 4:35 |
-| stress | biops | 3 | 22.6 | 12:50 | 16:54 |
-| model | biops | 1 | 40.5 | 11:57 | 11:57 |
-| logic | biops | 1 | 0.1 | 0:10 | 0:10 |
-| flow | biops | 1 | 0.7 | 0:54 | 0:54 |
-| model_taps | biops | 1 | CPU not measured | 5:49 | 5:49 |
-| irr_drive | biops | 3 | 12.4 | 3:37 | 5:26 |
-| quiet | biops | 3 | 3.2 | 2:00 | 2:27 |
-| phase_word_order (logic) | biops | 1 | 0.2 | 0:10 | 0:10 |
-| q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| extraction | biops | 1 | CPU not measured | 0:04 | 0:04 |
+| rotate | biops | 3 | 15.3 | 9:01 | 9:01 |
+| range | biops | 34 | 80.0 | 21:24 | 1:21:21 |
+| codes | biops | 4 | 199.5 | 38:49 | 1:16:42 |
+| irr | biops | 39 | 68.8 | 12:51 | 38:01 |
+| settle | biops | 3 | 37.4 | 23:07 | 23:10 |
+| power | biops | 1 | 0.4 | 0:39 | 0:39 |
+| stress | biops | 3 | 63.3 | 26:01 | 26:02 |
+| model | biops | 1 | 59.3 | 19:07 | 19:07 |
+| logic | biops | 1 | 0.2 | 0:14 | 0:14 |
+| flow | biops | 1 | 1.1 | 1:21 | 1:21 |
+| model_taps | biops | 1 | CPU not measured | 7:01 | 7:01 |
+| irr_drive | biops | 3 | 16.2 | 3:37 | 6:19 |
+| quiet | biops | 3 | 3.4 | 8:27 | 8:50 |
+| edges | biops | 6 | 7.6 | 4:35 | 4:57 |
+| phase_word_order (logic) | biops | 1 | 0.1 | 0:10 | 0:10 |
 | code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| q_crossed (rotate) | biops | 1 | 3.0 | 1:32 | 1:32 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 0:50 | 0:50 |
-| core_range | biops_core | 9 | 8.2 | 5:28 | 5:28 |
-| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| q_crossed (rotate) | biops | 1 | 4.4 | 4:15 | 4:15 |
+| band_bit_stuck (range) | biops | 9 | 17.2 | 2:13 | 9:17 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:00 | 1:00 |
+| core_range | biops_core | 9 | 10.7 | 4:48 | 4:48 |
 | tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
-| tank_single_cut (core_range) | biops_core | 6 | 4.6 | 5:47 | 5:47 |
-| DRC | biops_core | 1 | CPU not measured | 0:07 | 0:07 |
-| LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| tank_single_cut (core_range) | biops_core | 9 | 8.5 | 28:18 | 31:59 |
+| DRC | biops_core | 1 | CPU not measured | 0:10 | 0:10 |
+| LVS | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
 | cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| extraction | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
-| Total | | 109 | 400.1 | | 52:49 |
+| extraction | biops_core | 1 | CPU not measured | 0:04 | 0:04 |
+| Total | | 145 | 593.5 | | 1:39:38 |
 
 `make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on about one state in four (181 of 789 states of the parts in that run), at states that change from run to run, Such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 96 states of 6.85 ns (154 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
