@@ -13,9 +13,11 @@ XRB1 base_p bias gnd rppd w=0.5u l=3.62u
 XRB2 base_n bias gnd rppd w=0.5u l=3.62u
 
 * base bias
-* 2.5 kohm at 0.1 mA: vcc - 0.25 V. At code 0 the cascode source sits near vcc - 0.55 V,
-* and vcc - 0.2 V put the pair's base-collector junction 0.42 V forward at ss_cold.
-XRrep vcc bias gnd rppd w=0.5u l=4.57u
+* 2.75 kohm at 0.1 mA: vcc - 0.275 V. At code 0 the cascode source sits near vcc - 0.55 V,
+* and a full-scale code step dips vtune by about 170 mV while the tree switches. With the
+* feed-forward capacitors, vcc - 0.25 V put the pair's base-collector junction 0.415 V
+* forward in that dip at ss_cold; 5.05 um gives 0.387 V and costs 0.1 to 0.6 deg of range.
+XRrep vcc bias gnd rppd w=0.5u l=5.05u
 * 2 kohm more keeps the replica NMOS drain under 1.32 V at 1.575 V vcc
 XRdrop bias rep_d gnd rppd w=0.5u l=3.62u
 XMrep rep_d vbn gnd gnd sg13_lv_nmos w=10u l=0.5u

@@ -2,7 +2,7 @@
 .subckt tank_bank gnd tank_p tank_n gate0 gate1 vbank
 
 * A differential switch between the two capacitors puts half its resistance and its own
-* junction on each side, and the switch nodes sit at vbank (about vcc / 5), so the gate
+* junction on each side, and the switch nodes sit at vbank (0.225 vcc), so the gate
 * at vcc stays under 1.32 V and the off junctions are reverse biased.
 
 * bit 0, about 19 fF a side

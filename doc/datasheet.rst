@@ -79,9 +79,9 @@ Tank states and channel map
 ---------------------------
 
 The tank carries a bank of two switched capacitor pairs under the fine DAC. Each bit is a
-cap_cmim from each tank node to a differential sg13_lv switch, whose nodes sit at vcc / 5 through
+cap_cmim from each tank node to a differential sg13_lv switch, whose nodes sit at 0.225 vcc through
 rppd, so the gate at vcc stays within 1.32 V. band[1:0] reaches the switch gates through
-receivers on vcc. State 0 (band = 0) has every switch off and serves the top of the band.
+receivers and drivers on vcc and a 31 kohm resistor at each gate, so a gate moves in about 2 ns. State 0 (band = 0) has every switch off and serves the top of the band.
 
 .. list-table::
    :header-rows: 1

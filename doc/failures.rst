@@ -254,9 +254,29 @@ Device stress with the bank
 ---------------------------
 
 The sign-off run of commit f3fc7bf, the first with the bank, missed two stress rows that had
-held before. The bank's bit-1 switch reaches 1.376 V between two terminals at ff_hot (1.321 V at
+held before. The bank's bit-1 switch reached 1.376 V between gate and source at ff_hot (1.321 V at
 tt) during the tank state step from 3 to 0 with a 600 mVpp LO, and the phase-shifter pair's
-base-collector junction reaches 0.415 V forward at ss_cold during the full-scale code step from 0
-to 31. The first comes from the switch gate falling while its nodes still carry the large
-state-3 tank swing, the second from the larger tank swing that the narrower cascodes and the
-feed-forward capacitors give. Neither has a fix yet, and both are listed.
+base-collector junction reached 0.415 V forward at ss_cold during the full-scale code step from 0
+to 31.
+
+Cause, read from the waveforms of the stress bench at ff_hot: the switch gate sits at vcc while on
+and its nodes at vcc / 5, so gate to source is 1.26 V before anything moves, and the on switch's
+nodes ripple by 30 to 45 mV at the LO. When a band pin falls, the receiver's slow rising edge
+couples through the driver's Miller capacitance and lifts the gate 100 mV over vcc (1.674 V at
+0.4 ns) before the driver's NMOS takes it down. For the pair, the full-scale code step dips vtune by
+170 mV for about 1 ns while the tree switches (1.847 to 1.677 V at ff_hot), the cascode sources
+follow it down, and the feed-forward capacitors add the pair's own tank swing to its collector in
+antiphase to its base.
+
+Fix: vbank moved from vcc / 5 to 0.225 vcc, and a 31 kohm rppd stands between each driver and its
+switch gate, which filters the lift to 22 mV; the gate now falls in about 2 ns. vcc / 5 with the
+resistor still read 1.297 V static and 1.310 V on the step, and vcc / 4 cost 0.9 deg of range at
+26.5 GHz in state 1 (ss_cold, quadrant 0, scratch runs of the chain with the extracted core); 0.225
+vcc costs 0.35 deg there. The pair's bases moved from vcc - 0.25 V to vcc - 0.275 V (a 2.75 kohm
+replica resistor), which costs 0.1 to 0.6 deg of range at ss_cold in those runs. The stress bench on
+the new netlists reads 1.247 / 1.208 V for the worst sg13_lv device and 0.372 / 0.387 V for the
+base-collector junction at tt / ss_cold (`signoff sim` of the stress bench, outside CI).
+
+With these netlists the supply ramp in the order refl, vddh, vcc, refh stopped at ff_hot with
+"timestep too small" on the phase-shifter pair at 14.7 ns, as vcc rose, under both solvers. The
+ramps now run with a largest step of 0.1 ns instead of 0.2 ns; that ramp then takes 6.6 s of CPU.

@@ -32,9 +32,10 @@ SWEEPS = {0: [24.25, 29.5, 32, 34.5, 37], 31: [19.5, 22, 24.25, 29.5]}
 RESONANT = [(29, 24.25), (16, 28), (12, 29.5)]
 
 # Tank state steps between the two ends of the bank with the LO on at code 31's resonance in
-# state 0. The switch nodes recharge through their bias resistors within about 1 ns.
+# state 0. The switch gates fall from 90 to 10 % in about 2 ns behind their 31 kohm resistors,
+# and the switch nodes recharge through their bias resistors within about 1 ns after that.
 BAND_STEPS = [(0, 3), (3, 0)]
-BAND_STEP_NS = 3
+BAND_STEP_NS = 5
 
 # Full-scale code steps at code 31's own resonance, where the cascode gate to drain
 # is highest. The closing lines move about 2 ns after the pins and the opening lines
@@ -45,6 +46,9 @@ STEP_AT_NS = 0.2
 STEP_NS = 6
 
 RAMP_NS = 5
+# At a 0.2 ns largest step, the order refl, vddh, vcc, refh timed out at ff_hot ("timestep too
+# small" on the phase-shifter pair, 14.7 ns, as vcc rose) with the sparse solver as well.
+RAMP_STEP_NS = 0.1
 SUPPLIES = ["vcc", "vddh", "refl", "refh"]
 PARTS = ("lo", "step", "ramp")
 
@@ -176,7 +180,7 @@ def ramp_part(lets, names):
     for order in orders:
         for place, supply in enumerate(order):
             out.append(f"alterparam up_{supply}={(place * RAMP_NS) + 1}n")
-        out += ["reset", f"tran 0.1n {stop}n 0 0.2n", *lets,
+        out += ["reset", f"tran 0.1n {stop}n 0 {RAMP_STEP_NS}n", *lets,
                 "wrdata stress_ramp_" + "_".join(order) + ".txt " + " ".join(names), ""]
     return out, len(orders) * stop
 
