@@ -10,8 +10,8 @@ the drawn core extracted with resistance, the other blocks schematic), and the l
 same window 10 ns later is compared with the reading. Codes 8, 16 and 24 must agree within
 0.3 degrees at every corner.
 
-The table is from ``make settled`` on commit 2c63532. The worst difference at codes 8, 16 and 24 is
-0.25 degrees, so the reading holds. The column at 0.85 ns shows how far
+The table is from ``make settled`` on commit e4eb149. The worst difference at codes 8, 16 and 24 is
+0.23 degrees, so the reading holds. The column at 0.85 ns shows how far
 the earlier reading time was from the settled lag.
 
 .. list-table:: Lag in degrees behind the LO, 28 GHz
@@ -28,136 +28,136 @@ the earlier reading time was from the settled lag.
      - Swing moves (dB)
    * - tt
      - 0
-     - 270.45
-     - 270.50
-     - 270.54
+     - 253.19
+     - 253.31
+     - 253.35
      - +0.04
      - +0.05
-     - -0.08
-     - -0.016
+     - -0.02
+     - -0.017
    * - tt
      - 8
-     - 289.08
-     - 289.52
-     - 289.60
-     - +0.08
-     - +0.09
-     - +0.30
-     - -0.018
+     - 272.81
+     - 273.39
+     - 273.45
+     - +0.07
+     - +0.06
+     - +0.37
+     - -0.020
    * - tt
      - 16
-     - 323.50
-     - 324.80
-     - 325.05
-     - +0.25
-     - +0.27
-     - +0.63
+     - 303.08
+     - 304.50
+     - 304.73
+     - +0.23
+     - +0.24
+     - +0.71
      - -0.023
    * - tt
      - 24
-     - 351.07
-     - 351.32
-     - 351.39
-     - +0.07
-     - +0.08
-     - +0.21
-     - -0.019
+     - 329.19
+     - 329.84
+     - 329.97
+     - +0.13
+     - +0.14
+     - +0.36
+     - -0.022
    * - tt
      - 31
-     - 5.96
-     - 5.97
-     - 5.98
+     - 353.45
+     - 353.47
+     - 353.49
+     - +0.02
+     - +0.02
      - +0.01
-     - +0.01
-     - +0.00
-     - -0.013
+     - -0.014
    * - ss_cold
      - 0
-     - 304.31
-     - 304.38
-     - 304.43
+     - 286.30
+     - 286.18
+     - 286.23
      - +0.04
-     - +0.06
-     - -0.09
-     - -0.016
-   * - ss_cold
-     - 8
-     - 311.70
-     - 311.76
-     - 311.80
-     - +0.03
-     - +0.04
-     - +0.03
-     - -0.017
-   * - ss_cold
-     - 16
-     - 336.59
-     - 337.43
-     - 337.63
-     - +0.20
-     - +0.22
-     - +0.50
+     - +0.05
+     - -0.03
      - -0.018
    * - ss_cold
+     - 8
+     - 295.59
+     - 295.69
+     - 295.72
+     - +0.03
+     - +0.03
+     - +0.14
+     - -0.019
+   * - ss_cold
+     - 16
+     - 321.54
+     - 322.48
+     - 322.67
+     - +0.19
+     - +0.20
+     - +0.61
+     - -0.021
+   * - ss_cold
      - 24
-     - 12.13
-     - 12.74
-     - 12.90
-     - +0.16
-     - +0.18
-     - +0.37
+     - 352.00
+     - 352.95
+     - 353.15
+     - +0.20
+     - +0.22
+     - +0.54
      - -0.024
    * - ss_cold
      - 31
-     - 36.98
-     - 36.99
-     - 37.00
-     - +0.01
-     - +0.01
+     - 25.30
+     - 25.31
+     - 25.33
+     - +0.02
+     - +0.02
      - +0.00
      - -0.014
    * - ff_hot
      - 0
-     - 237.85
-     - 237.87
-     - 237.90
+     - 221.48
+     - 221.63
+     - 221.66
      - +0.03
      - +0.04
-     - -0.05
+     - -0.00
      - -0.015
    * - ff_hot
      - 8
-     - 276.90
-     - 278.25
-     - 278.44
-     - +0.20
-     - +0.21
-     - +0.55
+     - 255.47
+     - 256.74
+     - 256.88
+     - +0.14
+     - +0.14
+     - +0.52
      - -0.018
    * - ff_hot
      - 16
-     - 311.00
-     - 311.58
-     - 311.69
-     - +0.11
-     - +0.12
-     - +0.30
-     - -0.019
+     - 285.55
+     - 286.64
+     - 286.80
+     - +0.15
+     - +0.17
+     - +0.43
+     - -0.021
    * - ff_hot
      - 24
-     - 325.97
-     - 326.03
-     - 326.06
-     - +0.02
-     - +0.03
-     - +0.08
-     - -0.013
+     - 305.61
+     - 305.84
+     - 305.89
+     - +0.05
+     - +0.07
+     - +0.15
+     - -0.016
    * - ff_hot
      - 31
-     - 334.23
-     - 334.23
-     - 334.24
+     - 321.25
+     - 321.26
+     - 321.28
      - +0.01
-     - +0.01
+     - +0.02
      - +0.01
      - -0.012
