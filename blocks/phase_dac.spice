@@ -41,8 +41,11 @@ XRS26 tap25 tap26 gnd rhigh w=20u l=1.038u
 XRS27 tap26 tap27 gnd rhigh w=20u l=1.157u
 XRS28 tap27 tap28 gnd rhigh w=20u l=2.965u
 XRS29 tap28 tap29 gnd rhigh w=20u l=2.465u
-XRS30 tap29 tap30 gnd rhigh w=20u l=4.620u
-XRS31 tap30 vrefh gnd rhigh w=20u l=12.947u
+* Tap 30 sits 1.7 um higher than the 28 GHz spacing alone asks: in the lowest tank state at
+* 24.25 GHz the phase still moves fast near vrefh, and code 30 to 31 stepped 8.4 deg there
+* (tt); now 7.0, with 6.6 deg at 28 GHz and ss_cold (doc/attempts/low_phase_step.rst).
+XRS30 tap29 tap30 gnd rhigh w=20u l=6.320u
+XRS31 tap30 vrefh gnd rhigh w=20u l=11.247u
 
 * wells of the tree, the higher of vcc and vrefh
 * 10u/0.5u pair: carries only junction leakage and the well charge on a ramp

@@ -198,7 +198,7 @@ the README.
      - The lowest tank state serves 24.25 GHz, and its code sweep is held by own rows (low_phase_step, low_phase_monotonic, low_out_swing, low_swing_flatness) at typical. The largest step falls to 8.5 degrees, still over 8, and is listed.
      - codes at 24.25 GHz in the sign-off run; low_phase_step in signoff/pending
    * - 25: the swing at the upper band edge falls under 300 mVpp with a 200 mVpp LO
-     - An own row (edge_swing, edges bench) reads codes 0, 8, 16, 24 and 31 at 24.25 and 29.5 GHz with a 200 mVpp LO at every corner, and the datasheet's pin table says where its 300 mVpp holds. The row is short by a few mVpp and is listed.
+     - An own row (edge_swing, edges bench) reads codes 0, 8, 16, 24 and 31 at 24.25 and 29.5 GHz with a 200 mVpp LO at every corner, and the datasheet's pin table says where its 300 mVpp holds. The row is short by 61 mVpp at ss_cold and 29.5 GHz and is listed; three attempts on the output buffer (doc/attempts/edge_swing.rst) reached 300 mVpp only by taking swing_flatness or the top state's range to their edge.
      - edge_swing in the sign-off run; edge_swing in signoff/pending
    * - 28: the selector's lag moves with code, because the core's input loads it differently
      - Not isolated. The feed-forward capacitors across the cascodes gave far more arc (about 7 degrees at 26.5 GHz and ss_cold) than the 0.1 degree of this pull, so the selector was left as it is.

@@ -1,7 +1,8 @@
 CI run time
 ===========
 
-The whole `.ci/run` must end within 45 minutes on 8 cores. Nearly all of it is ngspice: every
+The whole `.ci/run` must end within 60 minutes on 8 cores, and within 45 minutes before the tank
+bank. Nearly all of it is ngspice: every
 chain bench simulates the whole chain with the drawn core extracted with resistance, one
 operating point and one transient per state, and each state costs about 4.5 s of operating point
 and 10 s (1 ps step) to 13 s (0.75 ps) per simulated ns. Each attempt below is a whole `.ci/run` in
@@ -25,17 +26,25 @@ a clean clone with an empty HOME.
    * - 4
      - Commit b0ed9c1. Every part runs with the KLU solver, and a state whose log shows a failure under it runs again with the sparse solver (benches/parts.py; the model bench's block runs likewise). The model bench, irr_drive and every rerun take freed slots before other benches.
      - 53.1 minutes (3184 s for `make test`) and 400 CPU-minutes, green, both configurations SIGNOFF OPEN. The codes bench took 154 CPU-minutes against 207, the model bench 40.5 against 59.1 and started 40 minutes in. 181 of the 789 states of the parts failed under KLU and ran again with the sparse solver. The figures agree with those of attempt 2 to the digits that the README prints, except irr_drive at 24.25 GHz (47.2 against 47.3 dB) and hv_stress at ff_hot (3.582 against 3.583 V).
+   * - 5
+     - Commit f3fc7bf, the tank bank: the overlap rows (12 range runs), the lowest state's code sweep at 24.25 GHz (32 states of 6.85 ns), the edges bench, the stress bench in every tank state with state steps, and the fault band_bit_stuck on the range bench.
+     - About 100 minutes (span 1:39:38) and 593.5 CPU-minutes (make bench-time), red on lv_stress and npn_bc_forward. The codes bench took 199.5 CPU-minutes, range 80.0, irr 68.8, stress 63.3, model 59.3. A scratch codes run of ours shared the cores for the first 30 minutes.
 
 A phase DAC whose tree levels 2 to 5 and root switch are two and four times wider would let the
 codes be read at about 4.85 ns, about 45 CPU-minutes less. It was not run in CI, because the wider
 tree misses the settle row at ff_hot (2.16 degrees against 2): its junctions add 1.1 pF to vtune
 (doc/failures.rst).
 
-Two more savings were weighed and not taken. Reading image rejection at code 31 alone, the code
-with the smallest tank swing and so the least limiting, would save about 40 CPU-minutes, but it
-drops a state that the bench reads today. A larger step for the codes bench would save about 35
-CPU-minutes, but its swing at 1 ps is about 0.1 dB off the half step, at the edge of the 0.1 dB
-convergence rule.
+Reading image rejection at code 31 alone, the code with the smallest tank swing and so the least
+limiting, would save about 40 CPU-minutes, but it drops a state that the bench reads today, and it
+was not taken. A larger step for the codes bench was weighed before the bank and not taken, since
+its swing at 1 ps was about 0.1 dB off the half step. On the design with the bank (the netlists of
+commit e4eb149, tt, 28 GHz, all 32 codes, scratch runs of the codes deck through benches/parts.py)
+1 ps against 0.5 ps moved the largest step by 0.14 deg (5.420 against 5.562), the smallest by
+0.03 deg (0.949 against 0.918), the lowest swing by 0.04 dB (442.6 against 444.6 mVpp) and the
+spread by 0.05 dB (2.116 against 2.064), within the convergence record's rules, so the codes bench
+now runs at 1 ps. The half step was not run at 24.25 GHz, where the same deck reads the lowest state
+with about 41 steps a cycle against 36 at 28 GHz.
 
 The KLU solver (``.options klu``) runs the transient of a chain state in about 64% of the time of
 the default sparse solver (5.4 s against 8.5 s for 0.6 ns of code 16, tt, 0.75 ps, in a scratch
@@ -43,7 +52,11 @@ folder), with the same waveform within 2 uV. Its operating point is not robust o
 chain: its first gmin step finds the matrix singular at internal nodes of the rppd resistors and
 the PSP devices and at some circuit nodes, and 5 to 7 of the 32 codes at tt fail after every fallback (gmin stepping,
 source stepping, transient operating point), at codes that change from run to run. rshunt of
-1e10 or 1e12 ohm gave 5 failures in 32, and pivrel 1e-2 or gmin 1e-11 gave 10. The solver cannot be
+1e10 or 1e12 ohm gave 5 failures in 32, and pivrel 1e-2 or gmin 1e-11 gave 10. On the design with
+the bank the failures follow the state: the same part deck failed on the same two of its ten states
+in two runs, and each of them failed again when run alone. rshunt of 1e8 ohm let every one of 20
+such states converge under KLU, but moved the range at 29.5 GHz by 0.29 deg and the swing by 0.5%
+(ff_hot, scratch runs), since it loads every node with 10 nS; it was not taken. The solver cannot be
 changed between the operating point and the transient of one run, so benches/parts.py reruns a
 failed state with the sparse solver. On the codes bench at tt this gave the same figures within
 0.0002 deg and 0.0002 dB, for 2737 CPU-seconds against 3723 in attempt 3; the model bench at tt gave
