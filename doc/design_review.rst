@@ -169,7 +169,7 @@ the README, whose figures are in its results table.
      - The codes bench and the model's chain reference read the last 10 LO cycles before 6.85 ns. Codes 8, 16 and 24 then agree with a reading 10 ns later within 0.25 degrees at every corner, where the 0.85 ns reading was up to 1.5 degrees short at code 16 (tt). The model's front-end runs stay at 0.85 ns, and each grid point is placed at the vtune measured while it was read. A tree two to four times wider halves the drift but adds 1.1 pF of junction to vtune and misses the settle row at ff_hot (2.16 degrees), so the tree was kept (doc/failures.rst).
      - `make settled` (doc/settled.rst); codes and model in the sign-off run
    * - 26: gear at a 1 ps step reads the arc low
-     - Every bench integrates with method=trap. Range, codes, rotate, stress, irr_drive and core_range run at 0.75 ps, the rest at 1 ps, each within its tolerance of half its step. Rotate gives its lags from quadrant 0 at code 0, because the chain's whole delay moves with the step far more than the phase between states. Image rejection near 60 dB still moves 0.3 to 0.8 dB at half the step, a few thousandths of a degree of quadrature, while the lowest figures, which the rows judge, move 0.13 dB at most (listed as irr_convergence).
+     - Every bench integrates with method=trap. Range, rotate, stress, irr_drive and core_range run at 0.75 ps, the rest at 1 ps, each within its tolerance of half its step (the convergence record; the codes bench moved from 0.75 to 1 ps on the design with the bank, after its own half-step check at tt, doc/attempts/ci_time.rst). Rotate gives its lags from quadrant 0 at code 0, because the chain's whole delay moves with the step far more than the phase between states. Image rejection near 60 dB still moves 0.3 to 0.8 dB at half the step, a few thousandths of a degree of quadrature, while the lowest figures, which the rows judge, move 0.13 dB at most (listed as irr_convergence).
      - `make convergence` (doc/convergence.rst); every row of the sign-off run
    * - 27: the core's own row does not guard the chain
      - core_range drives the core from a stand-in of the selector output and tunes it from the phase DAC itself, as the chain does (benches/core_range.sp).
@@ -195,8 +195,8 @@ the README.
      - Fix
      - Run or row that shows it
    * - 24: the code steps bunch at the band's lower edge (16.9 degrees at 24.25 GHz)
-     - The lowest tank state serves 24.25 GHz, and its code sweep is held by own rows (low_phase_step, low_phase_monotonic, low_out_swing, low_swing_flatness) at typical. The largest step falls to 8.5 degrees, still over 8, and is listed.
-     - codes at 24.25 GHz in the sign-off run; low_phase_step in signoff/pending
+     - The lowest tank state serves 24.25 GHz, and its code sweep is held by own rows (low_phase_step, low_phase_monotonic, low_out_swing, low_swing_flatness) at typical. The largest step fell to 8.5 degrees, at the string's top segment; tap 30 moved 1.7 um up the string brings it to 7.0 degrees at 24.25 GHz and takes 28 GHz at ss_cold from 6.85 to 6.60 (doc/attempts/low_phase_step.rst).
+     - low_phase_step and phase_step in the sign-off run
    * - 25: the swing at the upper band edge falls under 300 mVpp with a 200 mVpp LO
      - An own row (edge_swing, edges bench) reads codes 0, 8, 16, 24 and 31 at 24.25 and 29.5 GHz with a 200 mVpp LO at every corner, and the datasheet's pin table says where its 300 mVpp holds. The row is short by 61 mVpp at ss_cold and 29.5 GHz and is listed; three attempts on the output buffer (doc/attempts/edge_swing.rst) reached 300 mVpp only by taking swing_flatness or the top state's range to their edge.
      - edge_swing in the sign-off run; edge_swing in signoff/pending

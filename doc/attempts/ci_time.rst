@@ -29,6 +29,9 @@ a clean clone with an empty HOME.
    * - 5
      - Commit f3fc7bf, the tank bank: the overlap rows (12 range runs), the lowest state's code sweep at 24.25 GHz (32 states of 6.85 ns), the edges bench, the stress bench in every tank state with state steps, and the fault band_bit_stuck on the range bench.
      - About 100 minutes (span 1:39:38) and 593.5 CPU-minutes (make bench-time), red on lv_stress and npn_bc_forward. The codes bench took 199.5 CPU-minutes, range 80.0, irr 68.8, stress 63.3, model 59.3. A scratch codes run of ours shared the cores for the first 30 minutes.
+   * - 6
+     - Commit 3c35cd6: the codes bench at a 1 ps trap step instead of 0.75 ps (its half-step check below), and the stress bench's supply ramps at a 0.1 ns largest step.
+     - 71.2 minutes (4269 s for `make test`, span 1:10:51) and 474.1 CPU-minutes, green, the chain configuration SIGNOFF OPEN on edge_swing alone and the core's SIGNOFF PASS; nothing else ran on the machine. The codes bench took 148.8 CPU-minutes against 199.5, range 65.5, irr 63.3, stress 55.9, model 43.7, settle 24.7 and band_bit_stuck 19.8. Still over the limit.
 
 A phase DAC whose tree levels 2 to 5 and root switch are two and four times wider would let the
 codes be read at about 4.85 ns, about 45 CPU-minutes less. It was not run in CI, because the wider

@@ -27,32 +27,32 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit f3fc7bf in a clean clone with an empty HOME (`.ci/run`), the first with the tank bank, with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. That run failed on two stress rows (below). The convergence and settled records (doc/convergence.rst, doc/settled.rst) were made on the core before the bank and have not been made again (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from the whole sign-off run of commit 3c35cd6 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. The chain configuration ended in SIGNOFF OPEN, with edge_swing its only miss (listed), and the core's in SIGNOFF PASS. The settled record (doc/settled.rst) was made again on the design with the bank; the convergence record (doc/convergence.rst) was not, apart from the codes bench at its new 1 ps step at tt (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 92.1 / 100.3 / 96.0 | 91.1 / 99.2 / 93.7 | 91.0 / 99.7 / 95.3 |
-| overlap_n257 (own row), states 0 and 1 at 27.0 and 27.3 GHz | at least 90 deg | 93.9 or more | 92.4 or more | 92.7 or more |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 71.7 / 77.8 / 84.7 | 70.1 / 74.1 / 85.3 | 70.7 / 78.2 / 83.0 |
-| overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 73.1 to 78.9 | | |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 5.53, 0.93 | 6.85, 0.57 | 5.81, 1.37 |
-| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 445, 2.08 | 389, 2.33 | 461, 2.02 |
-| low_* (own rows), state 3 at 24.25 GHz: largest step (unmet, listed), smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 8.52, 0.37, 331, 0.72 | | |
-| edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 298.0 / 292.7 | 279.9 / 238.5 | 283.2 / 311.4 |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 67.5 / 63.1 / 60.7 | 76.2 / 48.8 / 38.6 | 41.6 / 48.7 / 63.3 |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 91.9 / 100.2 / 95.9 | 90.6 / 98.9 / 93.2 | 91.0 / 99.8 / 95.4 |
+| overlap_n257 (own row), states 0 and 1 at 27.0 and 27.3 GHz | at least 90 deg | 93.8 or more | 91.8 or more | 92.7 or more |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 71.1 / 77.2 / 84.5 | 69.0 / 73.0 / 84.8 | 70.3 / 77.9 / 82.9 |
+| overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 73.0 to 78.3 | | |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.85, 0.95 | 6.60, 0.58 | 5.90, 1.35 |
+| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 443, 2.12 | 385, 2.38 | 460, 2.05 |
+| low_* (own rows), state 3 at 24.25 GHz: largest step, smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 7.02, 0.38, 331, 0.72 | | |
+| edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 296.3 / 291.4 | 278.0 / 236.6 | 282.0 / 310.4 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 67.5 / 63.0 / 60.9 | 76.1 / 48.7 / 38.6 | 41.5 / 48.7 / 63.3 |
 | irr_mismatch, worst of 10 samples | at least 25 dB | 32.6 | | |
-| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 96.0 / 104.3 / 100.0 | 95.2 / 103.4 / 97.0 | 94.8 / 103.6 / 99.5 |
-| settle, settle_quadrant, settle_band (own rows) | at most 2 deg | 0.69, 0.008, 0.003 | 0.66, 0.06, 0.001 | 1.27, 0.02, 0.003 |
-| lv_stress (unmet, listed), hv_stress, npn_bc_forward (unmet, listed) | at most 1.32, 3.6, 0.4 V | 1.321, 3.405, 0.399 | 1.263, 3.232, 0.415 | 1.376, 3.583, 0.389 |
-| power | at most 36 mW | 32.5 | | |
-| irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.1 / 54.2 / 53.8 | | |
-| quiet (own row) | at most 10 mV | 0.08 | 0.11 | 0.05 |
-| model, model_taps (own row) | at most 3 deg, 1 mV | 1.86, 0.01 | | |
+| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 95.7 / 104.3 / 99.9 | 94.6 / 103.2 / 96.5 | 94.6 / 103.6 / 99.6 |
+| settle, settle_quadrant, settle_band (own rows) | at most 2 deg | 0.69, 0.013, 0.007 | 0.66, 0.08, 0.002 | 1.27, 0.02, 0.006 |
+| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.247, 3.405, 0.372 | 1.208, 3.232, 0.387 | 1.298, 3.582, 0.363 |
+| power | at most 36 mW | 32.4 | | |
+| irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.2 / 54.3 / 53.8 | | |
+| quiet (own row) | at most 10 mV | 0.08 | 0.10 | 0.05 |
+| model, model_taps (own row) | at most 3 deg, 1 mV | 1.80, 0.01 | | |
 
 The logic rows ran green in the same run: logic_bench 0, logic_reset 0, setup slack 6.09 ns, hold slack 0.199 ns, 0 route violations. Every planted fault was caught: q_crossed, code_bits_crossed, phase_word_order, band_bit_stuck (phase_range), cascode_gate_open (LVS) and tank_single_cut (core_range).
 
-The bank brings the whole of n257 over 90 degrees at every corner and the swing spread under 3 dB. It also costs two stress rows that held before: the bank's bit-1 switch reaches 1.376 V at ff_hot during a state step from 3 to 0, and the larger tank swing puts the phase-shifter pair's base-collector junction 0.415 V forward at ss_cold during a full-scale code step (doc/failures.rst). Both are listed with the band-edge swing, the lowest state's largest step, the CI time and the parts that do not carry the band pins yet.
+The bank brings the whole of n257 over 90 degrees at every corner and the swing spread under 3 dB. Its first run missed two stress rows; the bank's switch gates now sit behind 31 kohm with their nodes at 0.225 vcc, and the phase-shifter bases 25 mV lower, so every stress row holds (doc/failures.rst). Tap 30 of the DAC's string moved up for the lowest state at 24.25 GHz, whose largest step fell from 8.52 to 7.02 degrees (doc/attempts/low_phase_step.rst). The band-edge swing is listed with three attempts (doc/attempts/edge_swing.rst), with the stretch rows, the CI time and the parts that do not carry the band pins yet.
 
 Only a last line of `SIGNOFF PASS` is signed off.
 
@@ -99,45 +99,45 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit f3fc7bf in a clean clone with an empty HOME took about 100 minutes on this machine's 8 cores (the span below is 1:39:38) and failed: the chain configuration ended in SIGNOFF FAIL on lv_stress and npn_bc_forward, and the core's configuration in SIGNOFF PASS. A scratch codes run of ours shared the cores for the run's first 30 minutes. The run is far over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit 3c35cd6 in a clean clone with an empty HOME took 71.2 minutes on this machine's 8 cores (4269 s for `make test`; the span below is 1:10:51), with nothing else running, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
-| extraction | biops | 1 | CPU not measured | 0:04 | 0:04 |
-| rotate | biops | 3 | 15.3 | 9:01 | 9:01 |
-| range | biops | 34 | 80.0 | 21:24 | 1:21:21 |
-| codes | biops | 4 | 199.5 | 38:49 | 1:16:42 |
-| irr | biops | 39 | 68.8 | 12:51 | 38:01 |
-| settle | biops | 3 | 37.4 | 23:07 | 23:10 |
-| power | biops | 1 | 0.4 | 0:39 | 0:39 |
-| stress | biops | 3 | 63.3 | 26:01 | 26:02 |
-| model | biops | 1 | 59.3 | 19:07 | 19:07 |
-| logic | biops | 1 | 0.2 | 0:14 | 0:14 |
-| flow | biops | 1 | 1.1 | 1:21 | 1:21 |
-| model_taps | biops | 1 | CPU not measured | 7:01 | 7:01 |
-| irr_drive | biops | 3 | 16.2 | 3:37 | 6:19 |
-| quiet | biops | 3 | 3.4 | 8:27 | 8:50 |
-| edges | biops | 6 | 7.6 | 4:35 | 4:57 |
-| phase_word_order (logic) | biops | 1 | 0.1 | 0:10 | 0:10 |
+| extraction | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| rotate | biops | 3 | 11.2 | 5:18 | 5:18 |
+| range | biops | 34 | 65.5 | 6:59 | 55:55 |
+| codes | biops | 4 | 148.8 | 20:46 | 54:08 |
+| irr | biops | 39 | 63.3 | 7:51 | 23:49 |
+| settle | biops | 3 | 24.7 | 18:49 | 18:58 |
+| power | biops | 1 | 0.1 | 0:52 | 0:52 |
+| stress | biops | 3 | 55.9 | 21:20 | 21:20 |
+| model | biops | 1 | 43.7 | 13:24 | 13:24 |
+| logic | biops | 1 | 0.2 | 0:11 | 0:11 |
+| flow | biops | 1 | 0.8 | 1:05 | 1:05 |
+| model_taps | biops | 1 | CPU not measured | 5:33 | 5:33 |
+| irr_drive | biops | 3 | 12.2 | 5:46 | 9:22 |
+| quiet | biops | 3 | 2.7 | 7:45 | 8:39 |
+| edges | biops | 6 | 8.6 | 3:53 | 4:06 |
+| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
 | code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
 | q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| q_crossed (rotate) | biops | 1 | 4.4 | 4:15 | 4:15 |
-| band_bit_stuck (range) | biops | 9 | 17.2 | 2:13 | 9:17 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:00 | 1:00 |
-| core_range | biops_core | 9 | 10.7 | 4:48 | 4:48 |
-| tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| phase_word_order (logic) | biops | 1 | 0.2 | 0:14 | 0:14 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:10 | 1:10 |
+| q_crossed (rotate) | biops | 1 | 4.1 | 3:56 | 3:56 |
+| band_bit_stuck (range) | biops | 9 | 19.8 | 2:27 | 10:46 |
+| core_range | biops_core | 9 | 5.1 | 3:50 | 3:51 |
 | cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
-| tank_single_cut (core_range) | biops_core | 9 | 8.5 | 28:18 | 31:59 |
-| DRC | biops_core | 1 | CPU not measured | 0:10 | 0:10 |
-| LVS | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| tank_single_cut (core_range) | biops_core | 9 | 7.2 | 4:15 | 6:26 |
+| DRC | biops_core | 1 | CPU not measured | 0:08 | 0:08 |
+| LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| extraction | biops_core | 1 | CPU not measured | 0:04 | 0:04 |
-| Total | | 145 | 593.5 | | 1:39:38 |
+| extraction | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| Total | | 145 | 474.1 | | 1:10:51 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on about one state in four (181 of 789 states of the parts in that run), at states that change from run to run, Such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 96 states of 6.85 ns (154 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (149 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
