@@ -273,9 +273,11 @@ switch gate, which filters the lift to 22 mV; the gate now falls in about 2 ns. 
 resistor still read 1.297 V static and 1.310 V on the step, and vcc / 4 cost 0.9 deg of range at
 26.5 GHz in state 1 (ss_cold, quadrant 0, scratch runs of the chain with the extracted core); 0.225
 vcc costs 0.35 deg there. The pair's bases moved from vcc - 0.25 V to vcc - 0.275 V (a 2.75 kohm
-replica resistor), which costs 0.1 to 0.6 deg of range at ss_cold in those runs. The stress bench on
-the new netlists reads 1.247 / 1.208 V for the worst sg13_lv device and 0.372 / 0.387 V for the
-base-collector junction at tt / ss_cold (`signoff sim` of the stress bench, outside CI).
+replica resistor), which costs 0.1 to 0.6 deg of range at ss_cold in those runs. The sign-off run of
+commit 3c35cd6 (chain with the core extracted with resistance) reads 1.247 / 1.208 / 1.298 V for the
+worst sg13_lv device and 0.372 / 0.387 / 0.363 V for the base-collector junction at tt / ss_cold /
+ff_hot. The worst sg13_lv figure at ff_hot is bit 1's switch in tank state 2, which the channel map
+does not use, 22 mV under the limit.
 
 With these netlists the supply ramp in the order refl, vddh, vcc, refh stopped at ff_hot with
 "timestep too small" on the phase-shifter pair at 14.7 ns, as vcc rose, under both solvers. The
