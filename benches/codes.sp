@@ -6,7 +6,8 @@ BIOPS codes: every code in quadrant 0, 28 GHz
 * over several ns. Read at 6.85 ns, codes 8, 16 and 24 agree with a reading 10 ns later within
 * 0.25 deg at every corner (doc/settled.rst); at 0.85 ns code 16 was still 1.5 deg short.
 * Trap at 1 ps: against 0.5 ps the figures moved 0.14 deg (largest step), 0.03 deg (smallest
-* step), 0.04 dB (lowest swing) and 0.05 dB (spread) at tt, 28 GHz (doc/attempts/ci_time.rst).
+* step), 0.04 dB (lowest swing) and 0.05 dB (spread) at tt, 28 GHz, and at most 0.07 deg and
+* 0.03 dB at 24.25 GHz in the lowest state (doc/attempts/ci_time.rst).
 
 .control
 set wr_singlescale

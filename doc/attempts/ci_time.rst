@@ -46,8 +46,10 @@ commit e4eb149, tt, 28 GHz, all 32 codes, scratch runs of the codes deck through
 1 ps against 0.5 ps moved the largest step by 0.14 deg (5.420 against 5.562), the smallest by
 0.03 deg (0.949 against 0.918), the lowest swing by 0.04 dB (442.6 against 444.6 mVpp) and the
 spread by 0.05 dB (2.116 against 2.064), within the convergence record's rules, so the codes bench
-now runs at 1 ps. The half step was not run at 24.25 GHz, where the same deck reads the lowest state
-with about 41 steps a cycle against 36 at 28 GHz.
+now runs at 1 ps. At 24.25 GHz in the lowest state (tt), 0.5 ps against the 1 ps of the sign-off
+run of commit 3c35cd6, with that run's own netlists and header, moved the largest step by 0.07 deg
+(7.089 against 7.023), the smallest by 0.01 deg (0.370 against 0.380), the lowest swing by 0.03 dB
+(329.6 against 330.6 mVpp) and the spread by 0.01 dB (0.706 against 0.720).
 
 The KLU solver (``.options klu``) runs the transient of a chain state in about 64% of the time of
 the default sparse solver (5.4 s against 8.5 s for 0.6 ns of code 16, tt, 0.75 ps, in a scratch

@@ -27,7 +27,7 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 3c35cd6 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. The chain configuration ended in SIGNOFF OPEN, with edge_swing its only miss (listed), and the core's in SIGNOFF PASS. The settled record (doc/settled.rst) was made again on the design with the bank; the convergence record (doc/convergence.rst) was not, apart from the codes bench at its new 1 ps step at tt (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from the whole sign-off run of commit 3c35cd6 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. The chain configuration ended in SIGNOFF OPEN, with edge_swing its only miss (listed), and the core's in SIGNOFF PASS. The settled record (doc/settled.rst) was made again on the design with the bank; the convergence record (doc/convergence.rst) was not, apart from the codes bench at its new 1 ps step at tt, 28 and 24.25 GHz (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
