@@ -12,7 +12,7 @@ SIM_JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test unit signoff layout layout-png tank settled stress-deck range-loaded mismatch convergence crossings model-params curves noise bench-time clean
+.PHONY: all test unit signoff layout layout-png tank settled stress-deck range-loaded mismatch convergence crossings crossings-passives model-params curves noise bench-time clean
 
 # the chain configuration simulates the drawn core, so a fresh clone draws it first
 all: layout
@@ -144,7 +144,14 @@ crossings:
 	  --out $(CROSSINGS_OUT)/coil_q | tee $(CROSSINGS_OUT)/coil_q.log
 	$(CROSSING) stress --corner ff_hot --at tank_q=$(TANK_Q) --out $(CROSSINGS_OUT)/coil_q_stress \
 	  | tee $(CROSSINGS_OUT)/coil_q_stress.log
+	$(MAKE) crossings-passives
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_OUT) doc/crossings_table.rst
+
+# transistors against resistors and capacitors at the n257 edges, the rows of crossings/crossings.toml
+crossings-passives: layout
+	@mkdir -p $(CROSSINGS_OUT)
+	$(CROSSING) range rotate --corner ff_hot_rc_wcs,ss_cold_rc_bcs --at flo_ghz=26.5,29.5 --out $(CROSSINGS_OUT)/passives \
+	  | tee $(CROSSINGS_OUT)/passives.log
 
 # CPU-minutes and wall time of each bench from the last make signoff, for the README
 bench-time:

@@ -19,14 +19,16 @@ XRdrop bias rep_d gnd rppd w=0.5u l=3.62u
 XMrep rep_d vbn gnd gnd sg13_lv_nmos w=10u l=0.5u
 
 * limiting pair
-* Nx=2: 0.7 mA per side. At higher current density the pair limits softer, and 2.4 mA put
-* 3.6 dB between the swings of code 17 and code 31 at ss_cold against 2.7 dB at 1.4 mA.
+* Nx=2: 0.8 mA per side. At higher current density the pair limits softer: on the first
+* extracted core 2.4 mA put 3.6 dB between the swings of code 17 and code 31 at ss_cold
+* against 2.7 dB at 1.4 mA.
 XQ1 out_n base_p emit gnd npn13G2 Nx=2
 XQ2 out_p base_n emit gnd npn13G2 Nx=2
 
 * tail
-* 140u/0.5u: 1.4 mA, 420 to 620 mVpp at 28 GHz over the codes
-XMT emit vbn gnd gnd sg13_lv_nmos w=140u l=0.5u ng=14
+* 160u/0.5u: 1.6 mA, for 300 mVpp at code 31 and 29.5 GHz with a 200 mVpp LO at ff_hot. More
+* current limits softer and spreads the swing over the codes toward 3 dB.
+XMT emit vbn gnd gnd sg13_lv_nmos w=160u l=0.5u ng=16
 
 * fixed tank capacitance with 70 fF mixer load and 200 pH coil
 * 8u x 6u: about 75 fF per side, with the 70 fF load sets the fixed second resonance in the band

@@ -28,12 +28,13 @@ XQ1 col_p base_p emit gnd npn13G2 Nx=2
 XQ2 col_n base_n emit gnd npn13G2 Nx=2
 
 * cascodes, drains on the tank
-* 90u/0.13u: the capacitor bank sets the band, so the cascodes only need the arc within
-* one state, and their fixed drain capacitance bounds the top state. 120u held 26.5 GHz
-* without a bank but reached 86 deg at 29.5 GHz (ss_cold). With the drawn bank, 100u left
-* code 0 of the top state on its own resonance at 29.5 GHz (66 deg, tt).
-XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=90u l=0.13u ng=18
-XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=90u l=0.13u ng=18
+* 84.6u/0.15u: the capacitor bank sets the band, so the cascodes only need the arc within
+* one state. Overlap and junction capacitance stay put with width while the channel's swing
+* grows with W x L, so the longer channel buys swing for each fF of fixed drain capacitance.
+* Code 0 of the top state then stays clear of 29.5 GHz and state 1 holds 26.5 GHz with the
+* transistors and the cap_cmim at opposite ends of their spread.
+XMC1 tank_n vtune col_p gnd sg13_lv_nmos w=84.6u l=0.15u ng=18
+XMC2 tank_p vtune col_n gnd sg13_lv_nmos w=84.6u l=0.15u ng=18
 
 * feed-forward across the cascodes
 * At low codes the saturated cascode delays the pair current through its source pole. A

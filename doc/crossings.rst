@@ -31,6 +31,16 @@ The locked corners move process, supply and temperature together: slow silicon w
      - 1.5 V, 3.3 V
      - 27 C
      - bcs resistors and capacitors, typical HBT
+   * - ff_hot_rc_wcs
+     - ff
+     - 1.575 V, 3.465 V
+     - 85 C
+     - wcs resistors and capacitors, bcs HBT
+   * - ss_cold_rc_bcs
+     - ss
+     - 1.425 V, 3.135 V
+     - -20 C
+     - bcs resistors and capacitors, wcs HBT
    * - ibias 80 and 120 uA
      - tt
      - 1.5 V, 3.3 V
@@ -42,7 +52,7 @@ The locked corners move process, supply and temperature together: slow silicon w
      - -20 C
      - wcs
 
-At each case we ran the range bench (26.5 and 29.5 GHz), the irr bench (29.5 GHz, no mismatch samples) and the rotate bench, and at the ibias cases the range and rotate benches at 29.5 GHz. The 1.08 V pin case is the settle bench, because an operating point solves the level-shifter latches into the right state whether or not they could flip, while a step shows whether they do and how fast.
+At each case we ran the range bench (26.5 and 29.5 GHz), the irr bench (29.5 GHz, no mismatch samples) and the rotate bench, and at the ibias cases the range and rotate benches at 29.5 GHz. The two cases of transistors against passives run the range and rotate benches at 26.5 and 29.5 GHz (see below). The 1.08 V pin case is the settle bench, because an operating point solves the level-shifter latches into the right state whether or not they could flip, while a step shows whether they do and how fast.
 
 Two interfaces are the user's to hold, so they have cases of their own. The string ends vrefl and vrefh come from outside the IP, and the tank coils sit outside the drawn core. Each is moved by a bench parameter of benches/chain.spice whose default leaves the chain as signed off.
 
@@ -82,6 +92,24 @@ Every corner, bias and pin case holds every row it was run against. The range is
 With ibias 20 % low every tail carries 20 % less current and the phase-shifter's source pole moves down with it. The range at 29.5 GHz is now 93.3 degrees (99.6 degrees with ibias 20 % high), and the circle at 29.5 GHz is whole in both cases.
 
 With 1.08 V code highs at ss_cold the 0 to 31 and 31 to 0 steps settle to 0.82 degrees with vddh at 3.135 V and 0.95 degrees with vddh at 3.465 V, and the quadrant step to 0.21 degrees, against 2 degrees.
+
+Transistors against passives
+----------------------------
+
+The two corners ff_hot_rc_wcs and ss_cold_rc_bcs hold the transistors at one end of their range and the kit's resistors and cap_cmim at the other. The tank states are placed by their capacitance against the cascodes' swing, so these two move the states furthest from where the locked corners put them: fast transistors with slow capacitors lower code 0's resonance in the top state onto 29.5 GHz, and the reverse raises state 1 above 26.5 GHz. Each case is kept as two rows of crossings/crossings.toml, range_passives (the range bench at 26.5 and 29.5 GHz) and circle_passives (the rotate bench at the same frequencies), run by `make crossings-passives` outside CI. Both benches run the chain with the core extracted with resistance, in the tank state that the channel map picks.
+
+.. list-table:: range_passives and circle_passives, `make crossings-passives` on the netlists and drawing of the fix (doc/failures.rst)
+   :header-rows: 1
+
+   * - Case
+     - Range at 26.5 / 29.5 GHz
+     - Circle at 26.5 / 29.5 GHz
+   * - ff_hot_rc_wcs
+     - 95.96 / 91.03 deg
+     - 360 / 360 deg
+   * - ss_cold_rc_bcs
+     - 92.82 / 98.72 deg
+     - 360 / 360 deg
 
 String ends
 -----------

@@ -100,7 +100,7 @@ receivers and drivers on vcc and a 31 kohm resistor at each gate, so a gate move
      - 25.1 to 27.15 GHz: n257 below 27.15 GHz, n258 from 25.1 GHz
    * - 2
      - 10
-     - bit 1 on, about 30 fF through an 8 um switch
+     - bit 1 on, about 30 fF through a 6 um switch
      - not used by the map
    * - 3
      - 11
@@ -112,7 +112,7 @@ The LO frequency alone selects it: a channel at or above 27.15 GHz uses state 0,
 up to 27.15 GHz state 1, and one below 25.1 GHz state 3. States 0 and 1 both hold 90 degrees from
 27.0 to 27.3 GHz at every corner (the row overlap_n257), so a channel near the boundary keeps its
 range whichever state it runs in. State 2 (bit 1 alone) is left out of the map. Bit 1 has a small
-switch to keep state 0's off capacitance low, and its Q of about 4 costs more arc than its
+switch to keep state 0's off capacitance low, and its Q of about 3 costs more arc than its
 capacitance gains: state 1 reads more above 25.1 GHz and state 3 more below.
 
 Operating conditions
@@ -394,11 +394,11 @@ What changed from the 22 nm FD-SOI design
 
 The technique comes from "Power-efficient LO phase-shifting chain for sub-30 GHz 5G NR phased-array transceivers in 22 nm FD-SOI" (chapters 4 and 5). Its ratios do not carry over to SG13G2, and the design changed in five places.
 
-Cascode capacitance ratio. The 22 nm design used complementary NMOS and PMOS cascodes and reached 1.8 to 1 in drain capacitance (130 to 230 fF) with an average Q of 10 (section 4.3). SG13G2's sg13_lv channel is short for capacitance, so overlap and junction charge dominate, and the body sits at ground, which raises the threshold near the rail. We use NMOS cascodes only, 120 um by 0.13 um per side with nothing else on the tank. At the real drive the tank's f0 moves from 33.0 to 23.2 GHz, a capacitance ratio of about 2.0, but the loaded Q is only 4.5 to 7.7 because of triode loss and the coil's Q of 10. The wider swing in f0 makes up for the lower Q, and capacitance is no longer the limit.
+Cascode capacitance ratio. The 22 nm design used complementary NMOS and PMOS cascodes and reached 1.8 to 1 in drain capacitance (130 to 230 fF) with an average Q of 10 (section 4.3). SG13G2's sg13_lv channel is short for capacitance, so overlap and junction charge dominate, and the body sits at ground, which raises the threshold near the rail. We use NMOS cascodes only, 84.6 um by 0.15 um per side. The channel's capacitance swing grows with W x L while overlap and junction capacitance grow with W, so the channel is longer than the minimum. On the first cut, with 120 um by 0.13 um and nothing else on the tank, the tank's f0 moved from 33.0 to 23.2 GHz at the real drive, a capacitance ratio of about 2.0, but the loaded Q was only 4.5 to 7.7 because of triode loss and the coil's Q of 10. The wider swing in f0 makes up for the lower Q, and capacitance is no longer the limit.
 
 The source pole. At code 0 the saturated cascode passes the pair current through its own source pole (gm over about 180 fF), which lags at 29.5 GHz while the top code, in triode, does not. This delay, not capacitance, sets the range at the top of the band.
 
-Current. To push the source pole up, the phase-shifter tail carries 4.2 mA (6.3 mW at 1.5 V) against 5.6 mW for the whole 22 nm phase shifter at 0.85 V. The output buffer was brought down to 1.4 mA to pay for it, because the limiting buffer has swing to spare.
+Current. To push the source pole up, the phase-shifter tail carries 4.2 mA (6.3 mW at 1.5 V) against 5.6 mW for the whole 22 nm phase shifter at 0.85 V. The output buffer carries 1.6 mA, because the limiting buffer has swing to spare.
 
 String ends following vcc. The cascode's state is set by vtune against its drain, which sits at vcc. Fixed string ends would lose triode at the top code at high supply, so vrefl and vrefh follow vcc at vcc + 0.25 V and vcc + 1.0 V. The string top is then above the specification's "about 2.2 V", and the binding limit is the 1.32 V stress on the cascodes.
 

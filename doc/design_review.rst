@@ -204,11 +204,14 @@ the README.
      - Not isolated. The feed-forward capacitors across the cascodes gave far more arc (about 7 degrees at 26.5 GHz and ss_cold) than the 0.1 degree of this pull, so the selector was left as it is.
      - range at every corner in the sign-off run
    * - 29: one tuning span cannot hold n257, and a smaller coil does not buy the upper edge
-     - Two switched capacitor pairs under the DAC with a fixed channel map: state 0 (every switch off) from 27.15 GHz, state 1 from 25.1 GHz, state 3 below. The cascodes are 90 um, so state 0 carries less fixed capacitance than the first drawing even with the bank's off capacitance, and feed-forward capacitors from each tank node to its cascode source take back code 0's lag. States 0 and 1 both hold 90 degrees from 27.0 to 27.3 GHz at every corner. n258 stays under 90 degrees (stretch, listed).
+     - Two switched capacitor pairs under the DAC with a fixed channel map: state 0 (every switch off) from 27.15 GHz, state 1 from 25.1 GHz, state 3 below. The cascodes are 84.6 um at 0.15 um, so state 0 carries less fixed capacitance than the first drawing even with the bank's off capacitance, and feed-forward capacitors from each tank node to its cascode source take back code 0's lag. States 0 and 1 both hold 90 degrees from 27.0 to 27.3 GHz at every corner. n258 stays under 90 degrees (stretch, listed).
      - phase_range and overlap_n257 at every corner, core_range in the core's configuration, overlap_n258 and phase_range_band printed, the planted fault band_bit_stuck
    * - 31: the swing spread over the codes exceeds 3 dB
-     - No change to the buffer. The narrower cascodes and the feed-forward capacitors raise the swing at code 31, and the spread at 28 GHz in state 0 falls to about 2 dB.
+     - The narrower cascodes and the feed-forward capacitors raise the swing at code 31, and the spread at 28 GHz in state 0 stays under 3 dB at every corner with the buffer tail at 1.6 mA.
      - swing_flatness at every corner in the sign-off run
+   * - Crossings, transistors against passives: 83.2 degrees at 29.5 GHz, 89.6 at 26.5 GHz
+     - Cascodes 84.6 um at 0.15 um, bit-1 switch 6 um, buffer 1.6 mA (doc/failures.rst)
+     - range_passives, circle_passives
 
 Model, control logic and faults
 -------------------------------

@@ -281,4 +281,36 @@ does not use, 22 mV under the limit.
 
 With these netlists the supply ramp in the order refl, vddh, vcc, refh stopped at ff_hot with
 "timestep too small" on the phase-shifter pair at 14.7 ns, as vcc rose, under both solvers. The
-ramps now run with a largest step of 0.1 ns instead of 0.2 ns; that ramp then takes 6.6 s of CPU.
+ramps then ran with a largest step of 0.1 ns instead of 0.2 ns, and that ramp took 6.6 s of CPU.
+
+Tank states placed inside the capacitors' spread
+------------------------------------------------
+
+The locked corners move the resistors and capacitors with the transistors. Pulled apart, fast
+transistors with slow resistors and capacitors (ff_hot_rc_wcs) read 83.2 degrees in state 0 at
+29.5 GHz and closed only 334.1 degrees of the circle there, and slow transistors with fast
+resistors and capacitors (ss_cold_rc_bcs) read 89.6 degrees in state 1 at 26.5 GHz and 357.8
+degrees of circle (range and rotate benches on the crossings configuration, core of commit
+718f6f0). Code 0 of state 0 sat about 1 GHz above 29.5 GHz with a loaded Q near 12, and the
+feed-forward cap_cmim grows 10 % at wcs, which brought that resonance onto the LO. At the lower
+edge, fast capacitors moved state 1 up and the arc at 26.5 GHz has no more than about 93 degrees
+to give. State 0 covered 26.9 to 29.25 GHz and state 1 26.57 to 27.6 GHz at all five of tt,
+ss_cold, ff_hot and the two crossings, so the two windows overlapped by 0.7 GHz and missed both
+band edges.
+
+Every way of lightening the top state moved state 1 up as well, and every way of adding arc at
+26.5 GHz loaded the top state (doc/attempts/phase_range.rst, attempts 30 to 40). Fix: cascodes of
+84.6 um at 0.15 um instead of 90 um at 0.13 um. The channel's capacitance swing grows with W x L,
+while overlap and junction capacitance grow with W, so every state's window widens. The bit-1
+switch went from 8 to 6 um, since bit 1 serves only the n258 state and its off capacitance loads
+the top state. With a 2 um switch (and an 18 um bit-0 switch) the top read 93.6 degrees, but
+on, the switch left its nodes swinging with the tank, and its gate to channel reached 1.375 V at ff_hot in the stress bench
+(attempts 46 to 50). The longer channel lowers code 31's swing, so the output-buffer tail went
+from 1.4 to 1.6 mA to hold 300 mVpp at 29.5 GHz with a 200 mVpp LO at ff_hot. The same two cases
+now read 91.0 and 92.8 degrees, and both close the circle at 26.5 and 29.5 GHz (`make
+crossings-passives` on the netlists and drawing of the fix). The rows range_passives and
+circle_passives of the crossings configuration hold them.
+
+With the cascodes at 84.6 um by 0.15 um the ramp in the order refh, refl, vcc, vddh stopped the
+same way at ff_hot, at 14.7 ns on a 0.1 ns largest step, under both solvers (stress bench,
+ff_hot). The ramps now run with a largest step of 0.05 ns, at which every order runs.

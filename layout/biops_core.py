@@ -29,7 +29,7 @@ SIZES = {
         "XRdrop": {"w": 0.5, "l": 3.62},
         "XMrep": {"w": 10.0, "l": 0.5, "ng": 1},
         "XQ1 XQ2": {"Nx": 2},
-        "XMC1 XMC2": {"w": 90.0, "l": 0.13, "ng": 18},
+        "XMC1 XMC2": {"w": 84.6, "l": 0.15, "ng": 18},
         "XCF1 XCF2": {"w": 4.2, "l": 4.2},
         "XMT": {"w": 420.0, "l": 0.5, "ng": 42},
     },
@@ -37,7 +37,7 @@ SIZES = {
         "XC0P XC0N": {"w": 3.5, "l": 3.5},
         "XM0": {"w": 12.0, "l": 0.13, "ng": 4},
         "XC1P XC1N": {"w": 4.5, "l": 4.5},
-        "XM1": {"w": 8.0, "l": 0.13, "ng": 4},
+        "XM1": {"w": 6.0, "l": 0.13, "ng": 2},
         "XR0P XR0N XR1P XR1N": {"w": 0.5, "l": 20.0},
     },
     "xbuffer": {
@@ -47,7 +47,7 @@ SIZES = {
         "XRdrop": {"w": 0.5, "l": 3.62},
         "XMrep": {"w": 10.0, "l": 0.5, "ng": 1},
         "XQ1 XQ2": {"Nx": 2},
-        "XMT": {"w": 140.0, "l": 0.5, "ng": 14},
+        "XMT": {"w": 160.0, "l": 0.5, "ng": 16},
         "XC1 XC2": {"w": 8.0, "l": 6.0},
         "XR1 XR2": {"w": 1.0, "l": 0.5},
     },
@@ -140,7 +140,7 @@ Y_CASCODE = Y_SHIFT_PAIR + 4.8
 # cut arrays from the switch to the bottom plates fill X_BANK_LINK to X_BANK_CAP.
 Y_BANK0 = Y_CASCODE + finger(SHIFT["XMC1 XMC2"]) + 2.6
 Y_CAP0 = Y_BANK0 + (finger(BANK["XM0"]) - BANK["XC0P XC0N"]["l"]) / 2
-Y_CAP1 = Y_CAP0 + BANK["XC0P XC0N"]["l"] + 2.2
+Y_CAP1 = max(Y_CAP0 + BANK["XC0P XC0N"]["l"], Y_BANK0 + finger(BANK["XM0"])) + 2.2
 Y_BANK1 = Y_CAP1 + (BANK["XC1P XC1N"]["l"] - finger(BANK["XM1"])) / 2
 X_BANK_LINK = 1.45
 X_BANK_CAP = 3.3
@@ -539,19 +539,22 @@ def build(path):
     bias = BANK["XR0P XR0N XR1P XR1N"]
     bank_cuts = {}
     rows = ((0, Y_BANK0, Y_CAP0, BANK["XM0"], BANK["XC0P XC0N"], 3, 4, X_GATE0),
-            (1, Y_BANK1, Y_CAP1, BANK["XM1"], BANK["XC1P XC1N"], 2, 3, X_GATE1))
+            (1, Y_BANK1, Y_CAP1, BANK["XM1"], BANK["XC1P XC1N"], 3, 4, X_GATE1))
     bias_high = {}
     for bit, y, cap_y, switch, cap, source_rows, drain_rows, x_gate in rows:
         width = nmos_width(switch)
         sw = core.nmos(-width / 2, y, switch, source_rows=source_rows, drain_rows=drain_rows)
-        link_high = cap_y + cap["l"] + 0.6
+        link_high = max(cap_y + cap["l"] + 0.6, sw["top"] + 0.65)
         core.metal(M2, -X_BANK_LINK - 0.1, y + 0.05, sw["left"] + 0.3, sw["source_top"])
         core.metal(M2, sw["strips"][-2], sw["top"] + 0.25, X_BANK_LINK + 0.1, sw["top"] + 0.65)
         # two more Via1 cuts on the drain bar, one of them on a stub past the last drain strip
         core.metal(M1, sw["strips"][-2], sw["top"] + 0.25, sw["right"] - 0.095, sw["top"] + 0.65)
-        for x in (0.0, sw["right"] - 0.24):
+        # a single-finger switch has its drain strip on the axis, so its column is all there is
+        extra = [0.0, sw["right"] - 0.24] if int(switch["ng"]) > 1 else []
+        for x in extra:
             core.box(CUT[1], x - 0.095, sw["top"] + 0.355, x + 0.095, sw["top"] + 0.545)
-        vias = {-1: 3 * source_rows, 1: 2 * drain_rows + 2}
+        fingers = int(switch["ng"])
+        vias = {-1: (fingers // 2 + 1) * source_rows, 1: (fingers + 1) // 2 * drain_rows + len(extra)}
         y_bias = y + finger(switch) / 2
         for side, net in ((-1, f"bit{bit}_n"), (1, f"bit{bit}_p")):
             x = X_BANK_CAP if side > 0 else -X_BANK_CAP - cap["w"]

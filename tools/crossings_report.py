@@ -9,9 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/biops.limits.toml", "signoff/biops.toml")
+CONFIGS = ("signoff/biops.limits.toml", "signoff/biops.toml", "crossings/crossings.toml")
 RUNS = ("range", "irr", "rotate", "ibias", "pins", "ends", "ends_codes", "ends_stress",
-        "coil_l", "coil_l_stress", "coil_q", "coil_q_stress")
+        "coil_l", "coil_l_stress", "coil_q", "coil_q_stress", "passives")
 
 # The midcode bench holds no row, so its figures are read from the printed log of its run.
 MIDCODE_RUNS = (("ends_midcode", "ref_offset_mv"), ("vcc_midcode", "vcc_offset_mv"))

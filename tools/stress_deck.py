@@ -46,9 +46,10 @@ STEP_AT_NS = 0.2
 STEP_NS = 6
 
 RAMP_NS = 5
-# At a 0.2 ns largest step, the order refl, vddh, vcc, refh timed out at ff_hot ("timestep too
-# small" on the phase-shifter pair, 14.7 ns, as vcc rose) with the sparse solver as well.
-RAMP_STEP_NS = 0.1
+# The supply ramps stop on "timestep too small" as vcc rises at ff_hot under both solvers at a
+# largest step of 0.2 ns (order refl, vddh, vcc, refh) and of 0.1 ns (order refh, refl, vcc,
+# vddh, with the cascodes at 84.6 um by 0.15 um). At 0.05 ns every order runs.
+RAMP_STEP_NS = 0.05
 SUPPLIES = ["vcc", "vddh", "refl", "refh"]
 PARTS = ("lo", "step", "ramp")
 

@@ -209,3 +209,119 @@ is shortest.
      - As 28 with a 16u bit-1 switch, for the n258 states
      - 84.2 at 29.5 GHz (state 0), 86.3 at tt
      - Rejected. Three more fF of off capacitance cost 9 degrees, because code 0 in state 0 sits close to its own resonance at 29.5 GHz, where the lag moves about 3 degrees per fF.
+
+Transistors against passives
+----------------------------
+
+With fast transistors and slow resistors and capacitors (ff_hot_rc_wcs) the top state read 83.2
+degrees at 29.5 GHz, and with the reverse (ss_cold_rc_bcs) state 1 read 89.6 at 26.5 GHz
+(crossings/crossings.toml, doc/crossings.rst). Each attempt below is a scratch run outside the
+repository: quadrant 0 at codes 0 and 31 on the whole chain with the core of commit 718f6f0
+extracted with resistance, a device parameter edited in a copy of the extracted netlist unless
+the row says drawn, trap at 0.75 ps, read over the 15 cycles before 1.5 ns (within 0.3 degrees of
+a reading before 1.0 ns, 0.6 in attempt 40). "Top" is state 0 at 29.5 GHz in ff_hot_rc_wcs and
+"bottom" state 1 at 26.5 GHz in ss_cold_rc_bcs, the two figures that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Top / bottom (degrees)
+     - Result
+   * - 30
+     - None, for reference
+     - 83.4 / 89.5
+     - Both short. State 0 covers 26.9 to 29.25 GHz and state 1 26.57 to 27.6 GHz at every one of tt, ss_cold, ff_hot and the two crossings, so the two windows overlap by 0.7 GHz and miss both edges.
+   * - 31
+     - Feed-forward capacitors 27 to 20 fF
+     - 89.0 / 86.8
+     - Every knob that lightens the top state moves state 1 up as well and costs the bottom.
+   * - 32
+     - Cascodes 90 to 80 um (two fingers a side deleted)
+     - 97.5 / 78.5
+     - The swing goes with the width, so state 1 falls short.
+   * - 33
+     - Bit-1 switch 8 to 4 um
+     - 88.6 / 88.6
+     - The cheapest gain at the top: bit 1 serves only n258.
+   * - 34
+     - Bit-0 capacitors 3.5 to 4.0 um
+     - 79.4 / 89.5
+     - State 1 moves down but its peak arc falls as fast, so 26.5 GHz gains nothing.
+   * - 35
+     - Bit-0 switch 12 to 15 um
+     - 81.1 / 90.1
+     - A higher-Q bank lifts state 1 by 0.6 degrees for 2.3 at the top.
+   * - 36
+     - Output-buffer coupling capacitors 150 to 75 fF
+     - 90.5 / 88.5
+     - Costs 5 % of the swing at 29.5 GHz.
+   * - 37
+     - Output-buffer pair Nx 2 to 1
+     - 97.2 / 86.1
+     - Costs 10 % of the swing at 26.5 GHz.
+   * - 38
+     - Bit-1 switch 2 um
+     - 91.1 / 88.0
+     - Top met, bottom further off.
+   * - 39 and 40
+     - As 38 with buffer Nx 1 and feed-forward of 35, then 45 fF
+     - 98.7 / 87.3, then 86.6 / 90.3
+     - The feed-forward buys the bottom at about 2.3 degrees of top per degree, and raises the spread between the crossings. No mix of attempts 31 to 40 meets both.
+   * - 41
+     - Cascodes 85 um at 0.15 um
+     - 86.2 / 93.7
+     - The channel's swing grows with W x L while overlap and junction capacitance grow with W, so a longer, narrower cascode widens every state's window.
+   * - 42
+     - Cascodes 80 um at 0.17 um
+     - 88.1 / 95.5
+     - Code 31's swing falls 1 dB at 29.5 GHz: the spread at 28 GHz reaches 3.0 dB at ss_cold, and the band-edge swing at ff_hot falls to 257 mVpp.
+   * - 43
+     - As 41 with the bit-1 switch at 2 um
+     - 93.9 / 92.5
+     - Spread 2.65 dB at ss_cold, band-edge swing at ff_hot 284 mVpp against 310 before.
+   * - 44
+     - As 43 with the output-buffer tail at 1.6 mA
+     - 93.8 / 92.7
+     - Spread 2.80 dB, band-edge swing 310 mVpp. Drawn: cascodes 84.6 um at 0.15 um in 4.7 um fingers.
+   * - 45
+     - Attempt 44 drawn and extracted
+     - 97.3 / 91.2
+     - The drawing carries less switch wiring than the deleted fingers left.
+   * - 46
+     - As 45 with the bit-0 switch at 18 um (netlist)
+     - 94.9 / 92.2
+     - Drawn (four 4.5 um fingers), which balances the margins at the two edges, but fails the stress bench (below).
+
+Attempt 46 then failed the stress bench: in state 3 at 29.5 GHz with the 600 mVpp LO, the 2 um
+bit-1 switch, on, left its nodes swinging with the tank across its resistance, and its gate to
+channel reached 1.375 V at ff_hot and 1.312 V at tt, against 1.32 V. The attempts below edit the
+bank's switches in a copy of the extracted core of attempt 46. The stress figure is the worst
+sg13_lv device of the stress bench's LO states with a bank switch on at 29.5 GHz and above, at
+ff_hot; the range figures are the range bench's own deck (four quadrants, codes 0 and 31) at the
+two failing cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Stress (V) / top / bottom (degrees)
+     - Result
+   * - 47
+     - Bit-1 switch 4 um, bit-0 switch 12 um
+     - 1.322 (state 3) / not run / not run
+     - Over 1.32 V.
+   * - 48
+     - Bit-1 switch 5 um, bit-0 switch 12 um
+     - 1.320 (state 2) / 92.9 / 91.9
+     - At the limit.
+   * - 49
+     - Bit-1 switch 6 um, bit-0 switch 15 um
+     - not run / 91.0 / 92.8
+     - Less room at the top.
+   * - 50
+     - Bit-1 switch 6 um, bit-0 switch 12 um
+     - 1.310 (state 2) / 92.1 / 92.1
+     - Taken and drawn (two 3 um fingers); the bank's bit 0 is the first drawing's again.

@@ -78,6 +78,7 @@ These run by hand and are not part of CI:
 | `make range-loaded` | The range bench on the schematic core with the loads the drawing was allowed (16 fF per tank node, 8 fF per cascode source) |
 | `make mismatch` | 100 fixed-seed mismatch samples of image rejection at tt and 28 GHz, written to doc/mismatch.rst |
 | `make crossings` | The shortest chain benches at the crossings of the specification's ranges, the string ends and vcc offset against each other, and the tank coils' L and Q, written to doc/crossings_table.rst |
+| `make crossings-passives` | The range and rotate benches at 26.5 and 29.5 GHz with transistors and passives at opposite ends of their spread, the rows range_passives and circle_passives of crossings/crossings.toml (part of `make crossings`) |
 | `make model-params` | The model bench at tt, whose fitted parameters are copied to model/phase_model_tt.params for the logic bench |
 | `make curves` | Every code of every quadrant and image rejection over the band at tt, then the datasheet's plots in doc/ |
 | `make noise` | Output noise density from .noise with the LO off at three corners, an estimate for the datasheet |
