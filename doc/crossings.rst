@@ -98,7 +98,7 @@ Transistors against passives
 
 The two corners ff_hot_rc_wcs and ss_cold_rc_bcs hold the transistors at one end of their range and the kit's resistors and cap_cmim at the other. The tank states are placed by their capacitance against the cascodes' swing, so these two move the states furthest from where the locked corners put them: fast transistors with slow capacitors lower code 0's resonance in the top state onto 29.5 GHz, and the reverse raises state 1 above 26.5 GHz. Each case is kept as two rows of crossings/crossings.toml, range_passives (the range bench at 26.5 and 29.5 GHz) and circle_passives (the rotate bench at the same frequencies), run by `make crossings-passives` outside CI. Both benches run the chain with the core extracted with resistance, in the tank state that the channel map picks.
 
-.. list-table:: range_passives and circle_passives, `make crossings-passives` on the netlists and drawing of the fix (doc/failures.rst)
+.. list-table:: range_passives and circle_passives, `make crossings-passives` on the netlists of commit b46f44b
    :header-rows: 1
 
    * - Case

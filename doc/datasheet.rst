@@ -123,7 +123,7 @@ The three sign-off corners are tt (1.5 V, 3.3 V, 27 C), ss_cold (ss transistors,
 Results
 -------
 
-The results below are those of the core before the tank bank. The sign-off run of the design with the bank (commit 3c35cd6) is in the README's results table, and this section has not been remade from it yet (listed as datasheet_bank).
+The results below are those of the core before the tank bank. The sign-off run of the design with the bank (commit b46f44b) is in the README's results table, and this section has not been remade from it yet (listed as datasheet_bank).
 
 Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone with an empty HOME (`.ci/run`), with the drawn core extracted with wiring resistance. Every bench integrates with method=trap at a step its convergence record holds (doc/convergence.rst), and mid codes are read settled (doc/settled.rst). "Chain" rows simulate the whole chain with the drawn core extracted and the other blocks as schematics, "core" rows the extracted core alone, driven and tuned as the chain does, and "model" and "logic" rows the SystemVerilog model and the phase_control logic. Own rows are those of our own configuration, added to the specification's.
 

@@ -308,7 +308,7 @@ on, the switch left its nodes swinging with the tank, and its gate to channel re
 (attempts 46 to 50). The longer channel lowers code 31's swing, so the output-buffer tail went
 from 1.4 to 1.6 mA to hold 300 mVpp at 29.5 GHz with a 200 mVpp LO at ff_hot. The same two cases
 now read 91.0 and 92.8 degrees, and both close the circle at 26.5 and 29.5 GHz (`make
-crossings-passives` on the netlists and drawing of the fix). The rows range_passives and
+crossings-passives` on the netlists of commit b46f44b). The rows range_passives and
 circle_passives of the crossings configuration hold them.
 
 With the cascodes at 84.6 um by 0.15 um the ramp in the order refh, refl, vcc, vddh stopped the

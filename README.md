@@ -27,32 +27,32 @@ phase_model (model/phase_model.sv) is a real-number SystemVerilog model of the c
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 3c35cd6 in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. The chain configuration ended in SIGNOFF OPEN, with edge_swing its only miss (listed), and the core's in SIGNOFF PASS. The settled record (doc/settled.rst) was made again on the design with the bank; the convergence record (doc/convergence.rst) was not, apart from the codes bench at its new 1 ps step at tt, 28 and 24.25 GHz (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
+The figures below come from the whole sign-off run of commit b46f44b in a clean clone with an empty HOME (`.ci/run`), with the core extracted with wiring resistance and the other blocks schematic, each frequency in the tank state that the channel map picks. The chain configuration ended in SIGNOFF OPEN, with edge_swing its only miss (listed), and the core's in SIGNOFF PASS. The settled record (doc/settled.rst) was made on the design with the bank before its cascodes went to 84.6 um by 0.15 um, and the convergence record (doc/convergence.rst) before the bank, apart from the codes bench at its new 1 ps step at tt, 28 and 24.25 GHz; neither has been made again on these netlists (listed). The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.425 V, -20 C) and ff_hot (ff, 1.575 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, function (phase circle at 28 GHz) | 360 deg | 360 | 360 | 360 |
-| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 91.9 / 100.2 / 95.9 | 90.6 / 98.9 / 93.2 | 91.0 / 99.8 / 95.4 |
-| overlap_n257 (own row), states 0 and 1 at 27.0 and 27.3 GHz | at least 90 deg | 93.8 or more | 91.8 or more | 92.7 or more |
-| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 71.1 / 77.2 / 84.5 | 69.0 / 73.0 / 84.8 | 70.3 / 77.9 / 82.9 |
-| overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 73.0 to 78.3 | | |
-| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.85, 0.95 | 6.60, 0.58 | 5.90, 1.35 |
-| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 443, 2.12 | 385, 2.38 | 460, 2.05 |
-| low_* (own rows), state 3 at 24.25 GHz: largest step, smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 7.02, 0.38, 331, 0.72 | | |
-| edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 296.3 / 291.4 | 278.0 / 236.6 | 282.0 / 310.4 |
-| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 67.5 / 63.0 / 60.9 | 76.1 / 48.7 / 38.6 | 41.5 / 48.7 / 63.3 |
-| irr_mismatch, worst of 10 samples | at least 25 dB | 32.6 | | |
-| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 95.7 / 104.3 / 99.9 | 94.6 / 103.2 / 96.5 | 94.6 / 103.6 / 99.6 |
-| settle, settle_quadrant, settle_band (own rows) | at most 2 deg | 0.69, 0.013, 0.007 | 0.66, 0.08, 0.002 | 1.27, 0.02, 0.006 |
-| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.247, 3.405, 0.372 | 1.208, 3.232, 0.387 | 1.298, 3.582, 0.363 |
-| power | at most 36 mW | 32.4 | | |
-| irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.2 / 54.3 / 53.8 | | |
-| quiet (own row) | at most 10 mV | 0.08 | 0.10 | 0.05 |
-| model, model_taps (own row) | at most 3 deg, 1 mV | 1.80, 0.01 | | |
+| phase_range at 26.5 / 28 / 29.5 GHz, worst quadrant | at least 90 deg | 95.8 / 103.3 / 100.0 | 94.4 / 101.8 / 98.9 | 94.2 / 101.9 / 98.4 |
+| overlap_n257 (own row), states 0 and 1 at 27.0 and 27.3 GHz | at least 90 deg | 97.4 or more | 95.4 or more | 95.9 or more |
+| phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 74.8 / 79.9 / 89.3 | 71.9 / 75.3 / 89.3 | 74.0 / 80.2 / 87.3 |
+| overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 79.1 to 83.3 | | |
+| phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.48, 1.09 | 5.72, 0.63 | 6.74, 1.06 |
+| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 465, 2.59 | 401, 2.89 | 483, 2.52 |
+| low_* (own rows), state 3 at 24.25 GHz: largest step, smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 5.97, 0.55, 357, 0.87 | | |
+| edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 315.3 / 290.8 | 293.2 / 234.8 | 304.5 / 309.1 |
+| irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 65.9 / 61.9 / 56.8 | 74.3 / 47.6 / 38.0 | 40.8 / 47.5 / 62.6 |
+| irr_mismatch, worst of 10 samples | at least 25 dB | 32.3 | | |
+| core_range (own row, core alone) at 26.5 / 28 / 29.5 GHz | at least 90 deg | 99.1 / 106.4 / 104.0 | 97.7 / 105.0 / 101.8 | 97.4 / 105.1 / 102.0 |
+| settle, settle_quadrant, settle_band (own rows) | at most 2 deg | 0.95, 0.019, 0.010 | 0.73, 0.12, 0.004 | 1.53, 0.03, 0.005 |
+| lv_stress, hv_stress (own row), npn_bc_forward (own row) | at most 1.32, 3.6, 0.4 V | 1.252, 3.405, 0.372 | 1.207, 3.232, 0.385 | 1.311, 3.582, 0.361 |
+| power | at most 36 mW | 32.7 | | |
+| irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.8 / 55.4 / 53.5 | | |
+| quiet (own row) | at most 10 mV | 0.08 | 0.10 | 0.04 |
+| model, model_taps (own row) | at most 3 deg, 1 mV | 1.53, 0.01 | | |
 
 The logic rows ran green in the same run: logic_bench 0, logic_reset 0, setup slack 6.09 ns, hold slack 0.199 ns, 0 route violations. Every planted fault was caught: q_crossed, code_bits_crossed, phase_word_order, band_bit_stuck (phase_range), cascode_gate_open (LVS) and tank_single_cut (core_range).
 
-The bank brings the whole of n257 over 90 degrees at every corner and the swing spread under 3 dB. Its first run missed two stress rows; the bank's switch gates now sit behind 31 kohm with their nodes at 0.225 vcc, and the phase-shifter bases 25 mV lower, so every stress row holds (doc/failures.rst). Tap 30 of the DAC's string moved up for the lowest state at 24.25 GHz, whose largest step fell from 8.52 to 7.02 degrees (doc/attempts/low_phase_step.rst). The band-edge swing is listed with three attempts (doc/attempts/edge_swing.rst), with the stretch rows, the CI time and the parts that do not carry the band pins yet.
+The bank brings the whole of n257 over 90 degrees at every corner and the swing spread under 3 dB. The range and the circle hold at both n257 edges with the transistors and the resistors and capacitors at opposite ends of their spread as well (rows range_passives and circle_passives of crossings/crossings.toml, 91.0 degrees at worst, run by `make crossings-passives` outside CI on this commit's netlists, doc/crossings.rst); at the bench's 0.75 ps step that worst case reads 0.9 degrees below its figure at half the step (listed). The bank's switch gates sit behind 31 kohm with their nodes at 0.225 vcc, and the phase-shifter bases 25 mV lower, so every stress row holds (doc/failures.rst). Tap 30 of the DAC's string sits higher for the lowest state at 24.25 GHz (doc/attempts/low_phase_step.rst). The band-edge swing is listed with three attempts (doc/attempts/edge_swing.rst), with the stretch rows, the CI time and the parts that do not carry the band pins yet.
 
 Only a last line of `SIGNOFF PASS` is signed off.
 
@@ -100,45 +100,45 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 3c35cd6 in a clean clone with an empty HOME took 71.2 minutes on this machine's 8 cores (4269 s for `make test`; the span below is 1:10:51), with nothing else running, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit b46f44b in a clean clone with an empty HOME took 79.1 minutes on this machine's 8 cores (4745 s for `make test`; the span below is 1:18:48) and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. During its first half hour three scratch ngspice runs of about 25 CPU-minutes in all (half- and quarter-step checks of the range bench) shared the machine with it. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
 | extraction | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| rotate | biops | 3 | 11.2 | 5:18 | 5:18 |
-| range | biops | 34 | 65.5 | 6:59 | 55:55 |
-| codes | biops | 4 | 148.8 | 20:46 | 54:08 |
-| irr | biops | 39 | 63.3 | 7:51 | 23:49 |
-| settle | biops | 3 | 24.7 | 18:49 | 18:58 |
-| power | biops | 1 | 0.1 | 0:52 | 0:52 |
-| stress | biops | 3 | 55.9 | 21:20 | 21:20 |
-| model | biops | 1 | 43.7 | 13:24 | 13:24 |
-| logic | biops | 1 | 0.2 | 0:11 | 0:11 |
-| flow | biops | 1 | 0.8 | 1:05 | 1:05 |
-| model_taps | biops | 1 | CPU not measured | 5:33 | 5:33 |
-| irr_drive | biops | 3 | 12.2 | 5:46 | 9:22 |
-| quiet | biops | 3 | 2.7 | 7:45 | 8:39 |
-| edges | biops | 6 | 8.6 | 3:53 | 4:06 |
-| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
-| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| rotate | biops | 3 | 12.3 | 8:31 | 8:31 |
+| range | biops | 34 | 73.5 | 7:11 | 1:02:36 |
+| codes | biops | 4 | 171.7 | 26:17 | 1:01:02 |
+| irr | biops | 39 | 73.5 | 11:51 | 29:23 |
+| settle | biops | 3 | 33.4 | 19:22 | 19:52 |
+| power | biops | 1 | 0.1 | 0:15 | 0:15 |
+| stress | biops | 3 | 57.7 | 24:56 | 25:01 |
+| model | biops | 1 | 46.7 | 15:25 | 15:25 |
+| logic | biops | 1 | 0.2 | 0:16 | 0:16 |
+| flow | biops | 1 | 1.3 | 1:38 | 1:38 |
+| model_taps | biops | 1 | CPU not measured | 7:09 | 7:09 |
+| irr_drive | biops | 3 | 14.5 | 7:15 | 10:31 |
+| quiet | biops | 3 | 4.1 | 5:19 | 6:58 |
+| edges | biops | 6 | 8.0 | 2:18 | 3:35 |
+| phase_word_order (logic) | biops | 1 | 0.2 | 0:13 | 0:13 |
 | q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| phase_word_order (logic) | biops | 1 | 0.2 | 0:14 | 0:14 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:10 | 1:10 |
-| q_crossed (rotate) | biops | 1 | 4.1 | 3:56 | 3:56 |
-| band_bit_stuck (range) | biops | 9 | 19.8 | 2:27 | 10:46 |
-| core_range | biops_core | 9 | 5.1 | 3:50 | 3:51 |
+| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
+| band_bit_stuck (range) | biops | 9 | 16.5 | 2:25 | 9:09 |
+| q_crossed (rotate) | biops | 1 | 3.1 | 1:38 | 1:38 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:12 | 1:12 |
+| core_range | biops_core | 9 | 8.7 | 7:20 | 7:20 |
 | cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
 | cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (core_range) | biops_core | 9 | 7.2 | 4:15 | 6:26 |
-| DRC | biops_core | 1 | CPU not measured | 0:08 | 0:08 |
+| tank_single_cut (core_range) | biops_core | 9 | 8.8 | 19:56 | 24:13 |
+| DRC | biops_core | 1 | CPU not measured | 0:13 | 0:13 |
 | LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| extraction | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
-| Total | | 145 | 474.1 | | 1:10:51 |
+| extraction | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
+| Total | | 145 | 534.3 | | 1:18:48 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (149 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (172 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
