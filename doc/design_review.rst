@@ -209,7 +209,7 @@ the README.
    * - 31: the swing spread over the codes exceeds 3 dB
      - The narrower cascodes and the feed-forward capacitors raise the swing at code 31, and the spread at 28 GHz in state 0 stays under 3 dB at every corner with the buffer tail at 1.6 mA.
      - swing_flatness at every corner in the sign-off run
-   * - Crossings, transistors against passives: 83.2 degrees at 29.5 GHz, 89.6 at 26.5 GHz
+   * - Crossings, transistors against passives: 83.2 degrees at 29.5 GHz, 89.6 at 26.5 GHz (extracted core, commit 718f6f0)
      - Cascodes 84.6 um at 0.15 um, bit-1 switch 6 um, buffer 1.6 mA (doc/failures.rst)
      - range_passives, circle_passives
 
