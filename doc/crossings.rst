@@ -152,7 +152,7 @@ The cascode's state is set by vtune against its drain, which sits at vcc, and vt
 
 vtune follows the offset exactly (1.00 mV per mV), and the lag at code 16 moves 0.360 degrees per mV. A straight line fits the five runs to within 0.08 degrees. Code 16 sits at 0.539 of the string from vrefl (its segment lengths), so one end moved alone moves the mid-code lag by 0.166 degrees per mV of vrefl - vcc and 0.194 degrees per mV of vrefh - vcc. The range holds 90 degrees with at least 6 degrees to spare at every offset.
 
-The upper side is bounded by stress. With both ends 25 mV high at ff_hot, lv_stress is 1.318 V against its 1.32 V, 28 mV above the 1.290 V of the same netlists at nominal string ends. The top code's cascode gate rises with vrefh, and the worst device is still a cascode of the phase shifter (xcore_xshift_xmc2 in the step from code 31 to code 0). hv_stress is 3.586 V and npn_bc_forward 0.358 V. Every row that was run holds with the string ends within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. The codes bench at -25 and +25 mV (phase_step and phase_monotonic) is part of `make crossings` but has not run yet.
+The upper side is bounded by stress. With both ends 25 mV high at ff_hot, lv_stress is 1.318 V against its 1.32 V, 28 mV above the 1.290 V of the same netlists at nominal string ends. The top code's cascode gate rises with vrefh, and the worst device is still a cascode of the phase shifter (xcore_xshift_xmc2 in the step from code 31 to code 0). hv_stress is 3.586 V and npn_bc_forward 0.358 V. Every row that was run holds with the string ends within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. The codes bench at -25 and +25 mV (phase_step and phase_monotonic) is part of `make crossings` but has not run yet. On the netlists of commit b46f44b the range bench at -25 and +25 mV and the stress bench at +25 mV were run again, and the datasheet's Reference and supply tolerance gives them.
 
 With the string ends held and vcc moved by 10 mV either way, the lag at code 16 moves -0.404 degrees per mV of vcc (tt, 28 GHz). Of that, -0.360 comes through vtune - vcc, which falls by 1.00 mV per mV of vcc, and the remaining -0.044 from the rest of the chain. A string-end source that does not follow vcc therefore turns every 10 mV of vcc drop into about 4 degrees of mid-code phase.
 
@@ -195,6 +195,6 @@ A coil with less inductance raises the tank's resonance at every code, so the ar
      - 101.66 / 103.16 deg
      - 1.309 V
 
-Two crossings miss phase_range, both at ss_cold: the 190 pH coil at 26.5 GHz (89.51 degrees) and the Q 8 coil at 29.5 GHz (88.66 degrees). Every other crossing holds it, with the 210 pH coil at 91.80 degrees (ss_cold, 29.5 GHz) closest. Stress holds in every coil case, and Q 12 takes lv_stress to 1.309 V, 11 mV under its limit. hv_stress (3.585 V) and npn_bc_forward (0.358 V) do not move with the coil. Both misses stand open. Q 12 together with string ends 25 mV high was not run. Adding the two shifts gives about 1.34 V, over the limit.
+Two crossings miss phase_range, both at ss_cold: the 190 pH coil at 26.5 GHz (89.51 degrees) and the Q 8 coil at 29.5 GHz (88.66 degrees). Every other crossing holds it, with the 210 pH coil at 91.80 degrees (ss_cold, 29.5 GHz) closest. Stress holds in every coil case, and Q 12 takes lv_stress to 1.309 V, 11 mV under its limit. hv_stress (3.585 V) and npn_bc_forward (0.358 V) do not move with the coil. Both misses stand open. Q 12 together with string ends 25 mV high was not run. Adding the two shifts gives about 1.34 V, over the limit. On the netlists of commit b46f44b the 210 pH coil fails phase_range at ss_cold and 29.5 GHz (82.0 degrees), and the datasheet's Coil window gives the cases run on that core.
 
 .. include:: crossings_table.rst

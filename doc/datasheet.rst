@@ -13,7 +13,7 @@ Phase is the lag of the output fundamental behind the LO. A higher code adds lag
 .. image:: biops_core_layout.png
    :width: 300
 
-Every stage is AC-coupled with cap_cmim where DC levels would stack or an offset would be multiplied into the next pair, and each base takes its bias from a replica through rppd. The DAC's string is rhigh between vrefl and vrefh with segments sized so that phase is near-linear in code, and its sg13_hv transmission-gate tree is driven from level shifters on the 1.2 V code pins. An interlock keeps the tree open and vtune at vcc while vcc, vrefl or vrefh is missing.
+Every stage is AC-coupled with cap_cmim where DC levels would stack or an offset would be multiplied into the next pair, and each base takes its bias from a replica through rppd. The DAC's string is rhigh between vrefl and vrefh with segments sized so that phase is near-linear in code, and its sg13_hv transmission-gate tree is driven from level shifters on the 1.2 V code pins. An interlock keeps the tree open and vtune at vcc while vcc is below about 0.8 V or a string end is missing. It does not protect the cascodes while vcc rises from there with the string ends already up.
 
 Pins
 ----
@@ -33,22 +33,22 @@ Pins
      - 3.135 to 3.465 V, DAC level shifters and tree only
    * - lo_p, lo_n
      - input
-     - 200 to 600 mVpp differential from 2 x 50 ohm, nominal 400 mVpp
+     - 200 to 600 mVpp differential into a matched 2 x 50 ohm load (the open-circuit level is twice that), nominal 400 mVpp
    * - ibias
      - input
-     - 100 uA into the pin
+     - 100 uA into the pin, present whenever vcc is up (see Power-up and power-down)
    * - vrefl, vrefh
      - input
-     - string ends at vcc + 0.25 V and vcc + 1.0 V within plus and minus 25 mV, from the 3.3 V rail through 100 ohm (see Reference and supply tolerance)
+     - string ends at vcc + 0.25 V and vcc + 1.0 V within plus and minus 25 mV, from the 3.3 V rail through 100 ohm (see Reference and supply tolerance); they follow vcc on power-up and power-down as in operation
    * - quad[1:0], code[4:0], band[1:0]
      - input
-     - 1.2 V CMOS from the sg13g2 standard cells (high at least 1.08 V); band[1:0] selects the tank state from the channel map below
+     - 1.2 V CMOS from the sg13g2 standard cells; with 1.08 V highs a full-scale code step at ss_cold is more than 2 degrees from its final phase 10 ns after the step; band[1:0] selects the tank state from the channel map below
    * - out_p, out_n
      - output
-     - at least 300 mVpp differential into 70 fF per side at 28 GHz with a 400 mVpp LO, every code (out_swing); other frequencies and drives are not held to it
+     - at least 300 mVpp differential into 70 fF per side at 28 GHz with a 400 mVpp LO, every code (out_swing), and a spread over the codes of at most 3 dB with the same 400 mVpp LO (swing_flatness); other frequencies and drives are not held to them
    * - tank_p, tank_n, out_p, out_n coil ports
      - passive
-     - 200 pH coils with Q 10 at 28 GHz to vcc, outside the core; the tank coils within 200 to 210 pH and Q 10 to 12 (see Coil window)
+     - 200 pH coils with Q 10 at 28 GHz to vcc, outside the core; the tank coils 200 pH with Q 10 (see Coil window)
 
 The phase word comes from phase_control, a serial port on the standard-cell supply. A 7-bit word {quad, code} is shifted in MSB first on clk, along a daisy chain of antenna paths (sdo of one path to sdi of the next), and update copies every path's word to its outputs on the same clock edge. rst_n sets quadrant 0 and code 0.
 
@@ -120,6 +120,13 @@ Operating conditions
 
 The three sign-off corners are tt (1.5 V, 3.3 V, 27 C), ss_cold (ss transistors, 1.425 V, 3.135 V, -20 C) and ff_hot (ff transistors, 1.575 V, 3.465 V, 85 C). The specification's ranges were also pulled apart once outside CI (doc/crossings.rst).
 
+Power-up and power-down
+-----------------------
+
+vrefl and vrefh follow vcc on power-up and power-down as in operation, and ibias is present whenever vcc is up. The stress bench ramps vcc, vddh, vrefl and vrefh in every order, each in 5 ns, with ibias present, and lv_stress holds there. Nothing slower is a row.
+
+The interlock's stack counts vcc as present from about 0.8 V, as the DAC's netlist says. With the string ends already up, a vcc that rises from there more slowly than the bench's ramps, or falls and comes back, lets vtune follow the tree to its tap while vcc is still low. At code 31 that is vrefh, about 1.7 V above the cascode drains at a vcc of 0.8 V, so the cascodes' gate to drain is far over the 1.32 V of the specification. Without ibias, the replica NMOS of the quadrant selector and of the output buffer sit off with their drains at vcc, which is over 1.32 V drain to source at every corner.
+
 Results
 -------
 
@@ -167,13 +174,13 @@ Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone w
      - 0.49
      - 0.76
      - chain
-   * - out_swing (smallest over the codes at 28 GHz, mVpp)
+   * - out_swing (smallest over the codes at 28 GHz, 400 mVpp LO, mVpp)
      - at least 300
      - 383
      - 330
      - 395
      - chain
-   * - swing_flatness (spread over the codes, dB)
+   * - swing_flatness (spread over the codes at 28 GHz, 400 mVpp LO, dB)
      - at most 3
      - 2.97
      - 3.19
@@ -208,7 +215,7 @@ Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone w
      - 0.70
      - 0.65
      - 1.47
-     - chain
+     - chain with the extracted core; on schematic transistors, where the specification states the row, the step settles slower at ss_cold (see below)
    * - settle_quadrant (own, 10 ns after a quadrant step, deg)
      - at most 2
      - 0.008
@@ -288,7 +295,9 @@ Every row comes from the whole sign-off run of commit b0ed9c1 in a clean clone w
      -
      - logic, routed
 
-The settle row reads a full-scale step, which ends on an end tap of the string where the DAC's output resistance is low. A one-code step at mid codes settles far slower. Stepping the code from 6 to 7 at 28 GHz (tt, one run of a scratch copy of the codes deck outside CI: the chain with the core extracted with resistance and the other blocks as schematics), vtune falls 63 mV while the tree's break-before-make leaves it open, then overshoots its final level by 48 mV when the new path closes, and the lag is still 7.5 degrees from its final value 10 ns after the step and 0.3 degrees after 20 ns. A user who steps the code in single LSBs must allow about 20 ns. No row reads a small step yet, and it is listed (small_step_settle).
+The settle figures above are from the extracted core. On schematic transistors, where the specification states the row, the full-scale step of the design with the bank reads 0.58, 1.38 and 0.35 degrees at tt, ss_cold and ff_hot with 1.2 V code highs: slower than on the extracted core at ss_cold (0.73 degrees in the sign-off run of commit b46f44b) and faster at the other two. With 1.08 V highs at ss_cold it reads 2.03 degrees with vddh at 3.135 V and 2.33 degrees at 3.465 V, over the row's 2 degrees. These are the settle bench with --schematic, run outside CI on the netlists of commit b46f44b: `signoff sim` of signoff/biops.toml at tt and ff_hot, and of crossings/crossings.toml with its vhigh and vddh parameters at ss_cold.
+
+The settle row reads a full-scale step, which ends on an end tap of the string where the DAC's output resistance is low. A one-code step at mid codes settles far slower. The slowest one-code step is the mid-scale carry (15 to 16). Its phase swings by tens of degrees and is far from its final value 10 ns after the step. On the core before the tank bank, a step of the code from 6 to 7 at 28 GHz (tt, one run of a scratch copy of the codes deck outside CI: the chain with the core extracted with resistance and the other blocks as schematics) let vtune fall 63 mV while the tree's break-before-make left it open, then overshoot its final level by 48 mV when the new path closed, and the lag was still 7.5 degrees from its final value 10 ns after the step and 0.3 degrees after 20 ns. No row reads a small step yet, no run of the project's own gives a settling time for the carry step, and it is listed (small_step_settle).
 
 The stress bench also prints the lowest npn13G2 Vce. The quadrant selector's off pairs once floated their emitters to -0.145 V Vce at ss_cold, and a bleed of about 1 uA on each switched emitter now holds them (doc/failures.rst).
 
@@ -316,20 +325,32 @@ capacitance-only extraction and gear at 1 ps) give these figures at code 16:
    * - vcc moved with the string ends held
      - -0.40 deg per mV
 
-The string ends must stay within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. Every row
-that was run holds there, and at +25 mV lv_stress reaches 1.318 V at ff_hot against its 1.32 V,
-so the upper side has no more room. Phase steps between adjacent codes are 4.6 degrees at 28 GHz,
-so a path whose references sit 10 mV off its vcc is about one code step off at mid codes.
+The string ends must stay within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. On this
+core, both ends 25 mV low and 25 mV high hold phase_range at 26.5 and 29.5 GHz at tt, ss_cold and
+ff_hot, at 93.7 degrees at worst (ss_cold, 26.5 GHz, 25 mV low), and at 25 mV high lv_stress reads
+1.309 V at ff_hot against its 1.32 V. These are the range and stress benches of
+crossings/crossings.toml with their ref_offset_mv parameter, run outside CI on the netlists of
+commit b46f44b with the core extracted with resistance. The codes, irr and settle benches have not
+been run with offset string ends on this core (crossings_rerun). At the table's 0.36 degrees per
+mV, a path whose references sit 10 mV off its vcc is 3.6 degrees off at mid codes, about one code
+step: the range of 103.3 degrees at 28 GHz and tt in the sign-off run of commit b46f44b spreads
+over 31 steps of 3.3 degrees on average.
 Feeding each path's string ends from its own vcc keeps the phases of the array aligned.
 
 Coil window
 -----------
 
-The tank coils set the arc's place in the band. On the previous drawing of the core, a 190 pH
-coil (Q 10) gave 89.5 degrees at ss_cold and 26.5 GHz and a Q 8 coil gave 88.7 degrees at ss_cold
-and 29.5 GHz, both short of 90. A Q 12 coil kept lv_stress at 1.309 V. The tank coils must
-therefore lie within 200 to 210 pH with a Q of 10 to 12 at 28 GHz, the cases that were run and held. These cases have not been run
-on the redrawn core, whose range at 29.5 GHz is already short (signoff/pending).
+The tank coils set the arc's place in the band. A coil with more inductance lowers the tank's
+resonance at every code and shrinks the arc at the top of the band, one with less shrinks it at
+the bottom, and a lower Q shrinks every arc (doc/crossings.rst).
+
+On this core, at ss_cold and 29.5 GHz in state 0, a 205 pH tank coil with Q 10 holds phase_range
+at 94.8 degrees. A 210 pH coil fails it, at 82.0 degrees with Q 10 and 90.1 degrees with Q 12.
+These are the range bench of crossings/crossings.toml with its tank_l_ph and tank_q parameters,
+run outside CI on the netlists of commit b46f44b with the core extracted with resistance. The
+range falls steeply there, and a tank coil 5 % above 200 pH fails. Coils below 200 pH, a Q under
+10, the other corners and frequencies and the stress of a higher Q have not been run on this core.
+The tank coils must be 200 pH with Q 10 until the coil crossings are made again (crossings_rerun).
 
 Main curves
 -----------

@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - With vcc up and the references still at 0 V, an interlock that waits only for vcc connects the string and pulls vtune to 0 V, so the cascodes see 1.575 V gate to drain. Tree wells on vrefh would also clamp vtune near 0.7 V.
      - Device overstress
      - The stress bench ramps both references on their own, and the wells sit on the higher of vcc and vrefh. The case holds: the first-cut interlock waits only for vcc and the bench shows 1.396 V gate to drain with a reference at 0 V. The root switch must also open on a missing reference (pending).
-     - stress: vrefl and vrefh ramp as independent supplies in all 24 orders
+     - stress: vrefl and vrefh ramp as independent supplies in all 24 orders, each in 5 ns; slower ramps are not run (datasheet, Power-up and power-down)
 
 The reviewers also noted three gaps without a failing case. The LO-removed run is now the quiet bench, a row of our own configuration. A 20 % error in ibias is a case of `make crossings`, where the range at 29.5 GHz holds at 93.3 degrees with ibias at 80 uA (doc/crossings.rst). Floating digital pins are not simulated: phase_control drives every pin from reset on, and its reset test shows no unknown output.
 
@@ -102,7 +102,7 @@ Each finding of the review above, and each repair asked for with it, is closed o
      - Each line follows its own-polarity shifter node through a pre-driver, so every switch closes before its partner opens.
      - lv_stress and hv_stress, with code steps 0 to 31 and 31 to 0 at 600 mVpp and 23 GHz in the stress bench
    * - 15: level shifters never flipped at the 1.08 V minimum high
-     - Run as a code step at 1.08 V in the crossings.
+     - Run as a code step at 1.08 V in the crossings. The shifters flip, but on schematic transistors at ss_cold the step is over 2 degrees from its final phase after 10 ns, so the datasheet asks for 1.2 V highs.
      - `make crossings`, doc/crossings.rst
    * - 16: the power figure credits a sinking reference
      - Both references are counted at vddh, and a rail that sinks current is counted as zero. A unit test has a sinking rail in both orders.
@@ -114,8 +114,8 @@ Each finding of the review above, and each repair asked for with it, is closed o
      - Bound at 3.6 V, the highest IO supply at which the kit's own 3.3 V IO library is characterised.
      - hv_stress, a row of our own (every corner, ramps and code steps)
    * - Cascodes overstressed while a reference is missing (second review, case 2)
-     - The interlock senses vcc, vrefl and vrefh together and opens the root switch while any is missing. A PMOS on vrefh holds vtune at vcc when vddh is missing too.
-     - lv_stress, 24 supply orders of vcc, vddh, vrefl and vrefh
+     - The interlock senses vcc, vrefl and vrefh together and opens the root switch while any is below about 0.8 V. A PMOS on vrefh holds vtune at vcc when vddh is missing too.
+     - lv_stress, 24 supply orders of vcc, vddh, vrefl and vrefh, each ramp 5 ns. A vcc that rises more slowly with the string ends up is not covered, and the datasheet asks for the string ends to follow vcc
    * - npn13G2 below zero Vce at 600 mVpp
      - The devices are the selector's off pairs, whose emitters floated. A 0.15u/0.5u NMOS on vbn now bleeds each switched emitter (about 1 uA).
      - stress prints npn_min_vce_v: +0.528 V at ss_cold (`signoff sim` of the stress bench on the schematic selector with the previous core)
@@ -212,6 +212,9 @@ the README.
    * - Crossings, transistors against passives: 83.2 degrees at 29.5 GHz, 89.6 at 26.5 GHz (extracted core, commit 718f6f0)
      - Cascodes 84.6 um at 0.15 um, bit-1 switch 6 um, buffer 1.6 mA (doc/failures.rst)
      - range_passives, circle_passives
+   * - Datasheet claims wider than the runs: power-up order, 1.08 V code highs, coil window, string ends, one-code settling, LO level
+     - Each narrowed to what this core's runs hold, failing cases in words
+     - Datasheet pin table, Power-up and Coil window sections
 
 Model, control logic and faults
 -------------------------------

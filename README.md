@@ -37,7 +37,7 @@ The figures below come from the whole sign-off run of commit b46f44b in a clean 
 | phase_range_band (stretch) at 24.25 / 25 / 25.75 GHz | at least 90 deg | 74.8 / 79.9 / 89.3 | 71.9 / 75.3 / 89.3 | 74.0 / 80.2 / 87.3 |
 | overlap_n258 (stretch), states 1 and 3 at 24.95 and 25.25 GHz | at least 90 deg | 79.1 to 83.3 | | |
 | phase_step, phase_monotonic at 28 GHz | at most 8 deg, at least 0 deg | 4.48, 1.09 | 5.72, 0.63 | 6.74, 1.06 |
-| out_swing, swing_flatness at 28 GHz | at least 300 mVpp, at most 3 dB | 465, 2.59 | 401, 2.89 | 483, 2.52 |
+| out_swing, swing_flatness at 28 GHz, 400 mVpp LO | at least 300 mVpp, at most 3 dB | 465, 2.59 | 401, 2.89 | 483, 2.52 |
 | low_* (own rows), state 3 at 24.25 GHz: largest step, smallest step, lowest swing, spread | 8 deg, 0 deg, 300 mVpp, 3 dB | 5.97, 0.55, 357, 0.87 | | |
 | edge_swing (own row, unmet, listed), 200 mVpp LO at 24.25 / 29.5 GHz | at least 300 mVpp | 315.3 / 290.8 | 293.2 / 234.8 | 304.5 / 309.1 |
 | irr at 24.25 / 27 / 29.5 GHz, 200 mVpp | at least 25 dB | 65.9 / 61.9 / 56.8 | 74.3 / 47.6 / 38.0 | 40.8 / 47.5 / 62.6 |
@@ -49,6 +49,8 @@ The figures below come from the whole sign-off run of commit b46f44b in a clean 
 | irr_drive (own row) at 24.25 / 27 / 29.5 GHz | at least 25 dB | 47.8 / 55.4 / 53.5 | | |
 | quiet (own row) | at most 10 mV | 0.08 | 0.10 | 0.04 |
 | model, model_taps (own row) | at most 3 deg, 1 mV | 1.53, 0.01 | | |
+
+The settle figures are read on the chain with the extracted core. On schematic transistors, where the specification states the row, the full-scale step reads 0.58 / 1.38 / 0.35 degrees at tt / ss_cold / ff_hot: slower than on the extracted core at ss_cold and faster at the other two (the settle bench with --schematic, run outside CI on the netlists of this run; the runs are named in doc/datasheet.rst). With 1.08 V code highs at ss_cold it is over 2 degrees.
 
 The logic rows ran green in the same run: logic_bench 0, logic_reset 0, setup slack 6.09 ns, hold slack 0.199 ns, 0 route violations. Every planted fault was caught: q_crossed, code_bits_crossed, phase_word_order, band_bit_stuck (phase_range), cascode_gate_open (LVS) and tank_single_cut (core_range).
 
