@@ -195,6 +195,6 @@ A coil with less inductance raises the tank's resonance at every code, so the ar
      - 101.66 / 103.16 deg
      - 1.309 V
 
-Two crossings miss phase_range, both at ss_cold: the 190 pH coil at 26.5 GHz (89.51 degrees) and the Q 8 coil at 29.5 GHz (88.66 degrees). Every other crossing holds it, with the 210 pH coil at 91.80 degrees (ss_cold, 29.5 GHz) closest. Stress holds in every coil case, and Q 12 takes lv_stress to 1.309 V, 11 mV under its limit. hv_stress (3.585 V) and npn_bc_forward (0.358 V) do not move with the coil. Both misses stand open. Q 12 together with string ends 25 mV high was not run. Adding the two shifts gives about 1.34 V, over the limit. On the netlists of commit b46f44b the 210 pH coil fails phase_range at ss_cold and 29.5 GHz (82.0 degrees), and the datasheet's Coil window gives the cases run on that core.
+Two crossings miss phase_range, both at ss_cold: the 190 pH coil at 26.5 GHz (89.51 degrees) and the Q 8 coil at 29.5 GHz (88.66 degrees). Every other crossing holds it, with the 210 pH coil at 91.80 degrees (ss_cold, 29.5 GHz) closest. Stress holds in every coil case, and Q 12 takes lv_stress to 1.309 V, 11 mV under its limit. hv_stress (3.585 V) and npn_bc_forward (0.358 V) do not move with the coil. Both misses stand open. Q 12 together with string ends 25 mV high was not run. Adding the two shifts gives about 1.34 V, over the limit. On the netlists of commit b46f44b the 210 pH coil with Q 10 fails phase_range at ss_cold and 29.5 GHz (82.0 degrees, 84.1 at a quarter of the step), and the datasheet's Coil window gives the cases run on that core.
 
 .. include:: crossings_table.rst

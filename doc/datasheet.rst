@@ -327,7 +327,7 @@ capacitance-only extraction and gear at 1 ps) give these figures at code 16:
 
 The string ends must stay within plus and minus 25 mV of vcc + 0.25 V and vcc + 1.0 V. On this
 core, both ends 25 mV low and 25 mV high hold phase_range at 26.5 and 29.5 GHz at tt, ss_cold and
-ff_hot, at 93.7 degrees at worst (ss_cold, 26.5 GHz, 25 mV low), and at 25 mV high lv_stress reads
+ff_hot, at 93.7 degrees at worst (ss_cold, 26.5 GHz, 25 mV low; 93.6 at half the bench's step), and at 25 mV high lv_stress reads
 1.309 V at ff_hot against its 1.32 V. These are the range and stress benches of
 crossings/crossings.toml with their ref_offset_mv parameter, run outside CI on the netlists of
 commit b46f44b with the core extracted with resistance. The codes, irr and settle benches have not
@@ -345,10 +345,14 @@ resonance at every code and shrinks the arc at the top of the band, one with les
 the bottom, and a lower Q shrinks every arc (doc/crossings.rst).
 
 On this core, at ss_cold and 29.5 GHz in state 0, a 205 pH tank coil with Q 10 holds phase_range
-at 94.8 degrees. A 210 pH coil fails it, at 82.0 degrees with Q 10 and 90.1 degrees with Q 12.
-These are the range bench of crossings/crossings.toml with its tank_l_ph and tank_q parameters,
-run outside CI on the netlists of commit b46f44b with the core extracted with resistance. The
-range falls steeply there, and a tank coil 5 % above 200 pH fails. Coils below 200 pH, a Q under
+at 94.8 degrees. A 210 pH coil fails it with Q 10, at 82.0 degrees, and holds it with Q 12, at
+90.1 degrees. These are the range bench of crossings/crossings.toml with its tank_l_ph and tank_q
+parameters, run outside CI on the netlists of commit b46f44b with the core extracted with
+resistance. The bench's 0.75 ps step is not converged there: copies of these decks at half the
+step read 95.6, 83.7 and 92.4 degrees, and the 210 pH coil with Q 10 reads 84.1 degrees at a
+quarter of the step, so each figure rises with a finer step and the 210 pH coil with Q 10 stays
+short of 90 at every step. The range falls steeply there, and a tank coil 5 % above 200 pH with
+Q 10 fails. Coils below 200 pH, a Q under
 10, the other corners and frequencies and the stress of a higher Q have not been run on this core.
 The tank coils must be 200 pH with Q 10 until the coil crossings are made again (crossings_rerun).
 

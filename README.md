@@ -102,43 +102,43 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit b46f44b in a clean clone with an empty HOME took 79.1 minutes on this machine's 8 cores (4745 s for `make test`; the span below is 1:18:48) and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. During its first half hour three scratch ngspice runs of about 25 CPU-minutes in all (half- and quarter-step checks of the range bench) shared the machine with it. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit 45b71f1 (the netlists of commit b46f44b, whose figures are above) in a clean clone with an empty HOME took 74.2 minutes on this machine's 8 cores (4450 s for `make test`; the span below is 1:13:49) and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. No other run shared the machine. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
-| extraction | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| rotate | biops | 3 | 12.3 | 8:31 | 8:31 |
-| range | biops | 34 | 73.5 | 7:11 | 1:02:36 |
-| codes | biops | 4 | 171.7 | 26:17 | 1:01:02 |
-| irr | biops | 39 | 73.5 | 11:51 | 29:23 |
-| settle | biops | 3 | 33.4 | 19:22 | 19:52 |
-| power | biops | 1 | 0.1 | 0:15 | 0:15 |
-| stress | biops | 3 | 57.7 | 24:56 | 25:01 |
-| model | biops | 1 | 46.7 | 15:25 | 15:25 |
-| logic | biops | 1 | 0.2 | 0:16 | 0:16 |
-| flow | biops | 1 | 1.3 | 1:38 | 1:38 |
-| model_taps | biops | 1 | CPU not measured | 7:09 | 7:09 |
-| irr_drive | biops | 3 | 14.5 | 7:15 | 10:31 |
-| quiet | biops | 3 | 4.1 | 5:19 | 6:58 |
-| edges | biops | 6 | 8.0 | 2:18 | 3:35 |
-| phase_word_order (logic) | biops | 1 | 0.2 | 0:13 | 0:13 |
+| extraction | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| rotate | biops | 3 | 12.2 | 5:19 | 5:19 |
+| range | biops | 34 | 80.3 | 12:27 | 56:09 |
+| codes | biops | 4 | 161.8 | 21:52 | 55:05 |
+| irr | biops | 39 | 62.2 | 13:03 | 25:47 |
+| settle | biops | 3 | 22.5 | 18:07 | 18:23 |
+| power | biops | 1 | 0.1 | 0:12 | 0:12 |
+| stress | biops | 3 | 54.2 | 18:59 | 19:08 |
+| model | biops | 1 | 39.4 | 12:33 | 12:33 |
+| logic | biops | 1 | 0.1 | 0:09 | 0:09 |
+| flow | biops | 1 | 0.9 | 1:06 | 1:06 |
+| model_taps | biops | 1 | CPU not measured | 6:00 | 6:00 |
+| irr_drive | biops | 3 | 12.8 | 10:44 | 12:07 |
+| quiet | biops | 3 | 3.0 | 2:58 | 2:58 |
+| edges | biops | 6 | 6.3 | 2:48 | 4:00 |
+| phase_word_order (logic) | biops | 1 | 0.2 | 0:11 | 0:11 |
+| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
 | q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
 | band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| band_bit_stuck (range) | biops | 9 | 16.5 | 2:25 | 9:09 |
-| q_crossed (rotate) | biops | 1 | 3.1 | 1:38 | 1:38 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:12 | 1:12 |
-| core_range | biops_core | 9 | 8.7 | 7:20 | 7:20 |
-| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| band_bit_stuck (range) | biops | 9 | 20.1 | 2:41 | 11:19 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:00 | 1:00 |
+| q_crossed (rotate) | biops | 1 | 3.0 | 1:43 | 1:43 |
+| core_range | biops_core | 9 | 6.7 | 5:07 | 5:07 |
 | tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
+| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
 | cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (core_range) | biops_core | 9 | 8.8 | 19:56 | 24:13 |
-| DRC | biops_core | 1 | CPU not measured | 0:13 | 0:13 |
+| tank_single_cut (core_range) | biops_core | 9 | 7.2 | 8:20 | 11:33 |
+| DRC | biops_core | 1 | CPU not measured | 0:09 | 0:09 |
 | LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
 | extraction | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
-| Total | | 145 | 534.3 | | 1:18:48 |
+| Total | | 145 | 492.9 | | 1:13:49 |
 
 `make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (172 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
