@@ -62,6 +62,11 @@ First drawing of the core failed DRC
 
 The first run of the layout script failed eight rule groups of the kit's deck. npn cells at a 7.0 um pitch left 0.30 um between their pSD rings against the 0.31 um rule (pSD.b), so the pitch is now 7.1 um. With l = 0.13 um the end gate contacts overhung the poly and Metal1 gate bars (Cnt.g, Cnt.h, M1.c), so both bars now run 0.12 um past the end fingers. Via pads wider than the wire under them left notches (M1.b, TM1.b), so the vtune tap, the drain bar and the TopMetal1 strips were widened to the pad. A de-Q resistor's EXTBlock sat too close to an npn ring (EXTB.c) and was moved out.
 
+Bank gate line too close to its switch's source bar
+---------------------------------------------------
+
+The 0.4 um Metal2 gate line of the bit-1 switch, with its Via1 pad, ran 0.23 um below the switch's wide source bar for 1.75 um, where M2.e asks 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um. The kit's DRC deck as installed does not report it: its M2.e rule runs, in deep and in flat mode, and in the sign-off command's DRC, and finds nothing there. The space was found by a DRC run from outside the project. Fix: the line and its pad sit 0.03 um below the gate bar, 0.26 um from the source bar. On the fixed drawing, a scratch run of KLayout's plain space check on Metal1 to Metal5 at each level's .e and .f values and on TopMetal2 at TM2.bR, counting only runs longer than the rule's and pairs beside a line wider than the rule's, finds no other such space.
+
 Quadrant step read against a short static run
 ---------------------------------------------
 

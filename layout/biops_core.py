@@ -584,7 +584,9 @@ def build(path):
             core.stack(riser, lane, M1, M2)
             core.hwire(M2, riser, x_gate, lane, 0.4)
         else:
-            lane = sw["gate_y"]
+            # 0.03 um below the gate bar, so the 0.4 um pad and line keep 0.24 um from the wide
+            # source bar above them (M2.e)
+            lane = sw["gate_y"] - 0.03
             core.stack(0.0, lane, M1, M2)
             core.hwire(M2, 0.0, x_gate, lane, 0.4)
         core.stack(x_gate, lane, M2, M3)
