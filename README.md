@@ -102,45 +102,45 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 45b71f1 (the netlists of commit b46f44b, whose figures are above) in a clean clone with an empty HOME took 74.2 minutes on this machine's 8 cores (4450 s for `make test`; the span below is 1:13:49) and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. No other run shared the machine. It is over the 60 minute limit and is listed (ci_time). The table below is made by `make bench-time` from that run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit 24792da in a clean clone with an empty HOME took 146.5 minutes on 8 cores (8790 s for `make test`; the span below is 2:26:02) with no other run on the machine, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS, with its worst figures, and those of codes, stress and settle at each corner, within 0.01 of those of commit b46f44b above. The same runs on commit 45b71f1 took 74.2 minutes (4450 s for `make test`, 493 CPU-minutes). The 24792da run took about twice the CPU time in every bench, the logic and flow benches included, which no drawing touches, so the machine it ran on was about half as fast. Both are over the 60 minute limit, and the 24792da run is over the landing's 120 minutes (ci_time, listed). The table below is made by `make bench-time` from the 24792da run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
-| extraction | biops | 1 | CPU not measured | 0:03 | 0:03 |
-| rotate | biops | 3 | 12.2 | 5:19 | 5:19 |
-| range | biops | 34 | 80.3 | 12:27 | 56:09 |
-| codes | biops | 4 | 161.8 | 21:52 | 55:05 |
-| irr | biops | 39 | 62.2 | 13:03 | 25:47 |
-| settle | biops | 3 | 22.5 | 18:07 | 18:23 |
-| power | biops | 1 | 0.1 | 0:12 | 0:12 |
-| stress | biops | 3 | 54.2 | 18:59 | 19:08 |
-| model | biops | 1 | 39.4 | 12:33 | 12:33 |
-| logic | biops | 1 | 0.1 | 0:09 | 0:09 |
-| flow | biops | 1 | 0.9 | 1:06 | 1:06 |
-| model_taps | biops | 1 | CPU not measured | 6:00 | 6:00 |
-| irr_drive | biops | 3 | 12.8 | 10:44 | 12:07 |
-| quiet | biops | 3 | 3.0 | 2:58 | 2:58 |
-| edges | biops | 6 | 6.3 | 2:48 | 4:00 |
-| phase_word_order (logic) | biops | 1 | 0.2 | 0:11 | 0:11 |
-| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| q_crossed (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:02 | 0:02 |
-| band_bit_stuck (range) | biops | 9 | 20.1 | 2:41 | 11:19 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 1:00 | 1:00 |
-| q_crossed (rotate) | biops | 1 | 3.0 | 1:43 | 1:43 |
-| core_range | biops_core | 9 | 6.7 | 5:07 | 5:07 |
-| tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
-| cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| tank_single_cut (core_range) | biops_core | 9 | 7.2 | 8:20 | 11:33 |
-| DRC | biops_core | 1 | CPU not measured | 0:09 | 0:09 |
-| LVS | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:01 | 0:01 |
-| extraction | biops_core | 1 | CPU not measured | 0:03 | 0:03 |
-| Total | | 145 | 492.9 | | 1:13:49 |
+| extraction | biops | 1 | CPU not measured | 0:04 | 0:04 |
+| rotate | biops | 3 | 28.1 | 7:50 | 7:50 |
+| range | biops | 34 | 146.7 | 11:48 | 2:00:45 |
+| codes | biops | 4 | 327.2 | 53:05 | 1:58:52 |
+| irr | biops | 39 | 147.1 | 16:31 | 56:07 |
+| settle | biops | 3 | 63.8 | 39:32 | 39:44 |
+| power | biops | 1 | 0.6 | 1:07 | 1:07 |
+| stress | biops | 3 | 124.3 | 44:53 | 45:34 |
+| model | biops | 1 | 97.9 | 25:29 | 25:29 |
+| logic | biops | 1 | 0.4 | 0:29 | 0:29 |
+| flow | biops | 1 | 1.9 | 2:23 | 2:23 |
+| model_taps | biops | 1 | CPU not measured | 12:46 | 12:46 |
+| irr_drive | biops | 3 | 25.6 | 12:54 | 20:50 |
+| quiet | biops | 3 | 8.5 | 19:36 | 19:36 |
+| edges | biops | 6 | 15.6 | 8:40 | 9:55 |
+| phase_word_order (logic) | biops | 1 | 0.4 | 0:28 | 0:28 |
+| q_crossed (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 2:04 | 2:04 |
+| q_crossed (rotate) | biops | 1 | 5.7 | 2:58 | 2:58 |
+| band_bit_stuck (range) | biops | 9 | 25.7 | 3:04 | 13:56 |
+| core_range | biops_core | 9 | 16.7 | 13:23 | 13:32 |
+| tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:04 | 0:04 |
+| tank_single_cut (core_range) | biops_core | 9 | 16.9 | 24:17 | 28:42 |
+| DRC | biops_core | 1 | CPU not measured | 0:16 | 0:16 |
+| LVS | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
+| extraction | biops_core | 1 | CPU not measured | 0:05 | 0:05 |
+| Total | | 145 | 1053.3 | | 2:26:02 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (172 CPU-minutes) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
