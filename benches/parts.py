@@ -4,17 +4,12 @@
 A state ends at its wrdata. Each state is led by the alterparam values in force where it
 stood in the deck, so it runs exactly as in one run of the whole deck.
 
-Every state runs with the KLU solver, which takes about 60% of the default sparse solver's time
-on the extracted chain and gives the same waveforms within 2 uV, but whose own operating point fails
-on about one state in five (a singular matrix in its gmin steps, after which every other fallback
-fails too). So each state's operating point is first found alone with the sparse solver, in parts
-side by side, and written as nodesets; the state then runs under KLU from them, one process a
-state, parsed once: Newton starts at the solution and ends in a few iterations. The nodesets only
-start the operating point, which is solved again in full. A state whose operating point or KLU
-run fails runs whole with the sparse solver, and only the last run of a state must be clean.
-rshunt (1 Tohm from every node to ground, at most 3.3 pA a node) is given to every run, so a state
-reads the same either way. The reruns are urgent in the machine-wide pool of slots, because they
-end their bench.
+Parts run with the KLU solver, which takes about 60% of the default sparse solver's time on the
+extracted chain and gives the same waveforms within 2 uV. Its operating point fails on some states
+(a singular matrix in its first gmin steps), so a state whose log shows any failure runs again in a
+part of its own with the sparse solver, and only that run must be clean. rshunt (1 Tohm from every
+node to ground, at most 3.3 pA a node) is given to both, so a state reads the same either way.
+The reruns are urgent in the machine-wide pool of slots, because they end their bench.
 """
 
 import argparse
@@ -42,12 +37,9 @@ FAILURE = re.compile(
     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
     r"^Too (few|many) parameters for subcircuit|^Warning from checkvalid|^Warning: (upper|lower) limit|"
     r"^Note: Transient op started", re.M)
-# solver lines after the header: KLU for a state's run, the sparse solver for its operating point
-# and for a state that fails under KLU
+# solver lines after the header: KLU first, the sparse solver for a state that failed under it
 FAST = [".options klu rshunt=1e12"]
 SURE = [".options sparse rshunt=1e12"]
-# A run from nodesets tries Newton first, which the sign-off options skip (noopiter) for a cold start.
-SEEDED = [".options noopiter=0"]
 # echoed around each state, so that its lines of the log can be told apart
 MARK = "parts_state"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -306,83 +298,6 @@ def failed_states(name, indices, text):
     return failed
 
 
-# Runs from nodesets
-
-def seed_lines(state, path):
-    """A state's lines up to its transient, then its operating point written to path."""
-    lines = []
-    for line in state:
-        if line.split()[0].lower() == "tran":
-            return lines + ["op", f"wrnodev {path}"]
-        lines.append(line)
-    raise PartsError(f"a state without a transient: '{state[0]}'")
-
-
-def inline(state, before):
-    """(.param lines, control lines) of a state in a deck of its own: the alterparam values in force
-    at its transient become .param lines, which stand after every other .param and so win, and the
-    reset that would parse the deck again goes. The deck is then parsed once."""
-    params, lines, ran = [], [], False
-    for line in [*before, *state]:
-        first = line.split()[0].lower()
-        if not ran and first == "alterparam":
-            params.append(".param " + line.split(None, 1)[1].strip())
-        elif not ran and first == "reset":
-            continue
-        else:
-            ran = ran or first == "tran"
-            lines.append(line)
-    return params, lines
-
-
-def nodesets(source, target):
-    """The node voltages that wrnodev wrote (.ic lines) as a deck of .nodeset lines; False if there are none."""
-    if not os.path.exists(source):
-        return False
-    with open(source) as handle:
-        found = [".nodeset " + line[4:].strip() for line in handle if line.startswith(".ic ")]
-    if not found:
-        return False
-    with open(target, "w") as handle:
-        handle.write("\n".join(["* nodesets from the sparse solver's operating point", *found, ""]))
-    return True
-
-
-def run_decks(folder, decks, jobs, urgent):
-    """[(name, deck, indices)] run side by side: [(name, indices, code, text)], with a line of CPU each."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
-        done = list(pool.map(lambda part: run_part(folder, part[1], urgent), decks))
-    for (name, _, indices), (_, _, cpu, wall) in zip(decks, done):
-        note(f"{name}: {len(indices)} states, {cpu:.0f} s of CPU, {wall:.0f} s")
-    return [(name, indices, code, text) for (name, _, indices), (code, text, _, _) in zip(decks, done)]
-
-
-def run_seeded(folder, bench, title, netlist, params, preamble, found, parts, jobs, urgent):
-    """Every state from nodesets of its sparse operating point, under KLU; the states that still fail."""
-    seeds = [(index, (seed_lines(state, f"{bench}_seed{index}.txt"), before)) for index, (state, before) in found]
-    common = (folder, bench, title, netlist, params, preamble)
-    ready = []
-    for name, indices, _, text in run_parts(*common, seeds, parts, jobs, SURE, "_seed", urgent):
-        failed = failed_states(name, indices, text)
-        for index in indices:
-            if index not in failed and nodesets(os.path.join(folder, f"{bench}_seed{index}.txt"),
-                                                os.path.join(folder, f"{bench}_seed{index}.sp")):
-                ready.append(index)
-    decks = []
-    states = dict(found)
-    for index in sorted(ready):
-        name = f"{bench}_state{index}"
-        solver = [*FAST, *SEEDED, f".include {os.path.join(folder, f'{bench}_seed{index}.sp')}"]
-        values, lines = inline(*states[index])
-        decks.append((name, write_part(folder, name, title, netlist, params + values, preamble, [(index, (lines, []))],
-                                       solver), [index]))
-    still = [index for index, _ in found if index not in ready]
-    if decks:
-        for name, indices, _, text in run_decks(folder, decks, jobs, urgent):
-            still += failed_states(name, indices, text)
-    return sorted(still)
-
-
 def run_parts(folder, bench, title, netlist, params, preamble, found, parts, jobs, solver, suffix, urgent):
     """Parts of the chosen states run side by side: [(name, indices, code, text)], with a line of CPU each."""
     decks = []
@@ -391,7 +306,11 @@ def run_parts(folder, bench, title, netlist, params, preamble, found, parts, job
         picked = [found[index] for index in chosen]
         decks.append((name, write_part(folder, name, title, netlist, params, preamble, picked, solver),
                       [index for index, _ in picked]))
-    return run_decks(folder, decks, jobs, urgent)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
+        done = list(pool.map(lambda part: run_part(folder, part[1], urgent), decks))
+    for (name, _, indices), (_, _, cpu, wall) in zip(decks, done):
+        note(f"{name}: {len(indices)} states, {cpu:.0f} s of CPU, {wall:.0f} s")
+    return [(name, indices, code, text) for (name, _, indices), (code, text, _, _) in zip(decks, done)]
 
 
 def main(argv=None):
@@ -417,10 +336,14 @@ def main(argv=None):
         preamble, found = states(unroll(control))
         found = list(enumerate(found))
         common = (folder, bench, title, netlist, header_params(os.environ["SIGNOFF_HEADER"]), preamble)
-        again = run_seeded(*common, found, args.parts, args.jobs, args.urgent)
+        again = []
+        for name, indices, _, text in run_parts(*common, found, args.parts, args.jobs, FAST, "", args.urgent):
+            failed = failed_states(name, indices, text)
+            if failed:
+                note(f"{name}: states {failed} run again with the sparse solver")
+            again += failed
         if again:
-            note(f"states {again} run again with the sparse solver")
-            for name, _, code, text in run_parts(*common, [found[index] for index in again],
+            for name, _, code, text in run_parts(*common, [found[index] for index in sorted(again)],
                                                  args.parts, args.jobs, SURE, "_sparse", True):
                 check(name, code, text)
     except (PartsError, OSError) as error:

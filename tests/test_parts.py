@@ -131,37 +131,3 @@ def test_part_deck_marks_states_and_solver(tmp_path, monkeypatch):
     assert lines[1:3] == [".include /h.spice", parts.FAST[0]]
     body = lines[lines.index("set x") + 1:lines.index(".endc")]
     assert body == ["echo parts_state 3 begin", "alterparam code=3", "tran 1p 1n", "wrdata a.txt v(a)", "echo parts_state 3 end"]
-
-
-def test_seed_lines_stop_at_the_transient():
-    state = ["alterparam code=3", "reset", "tran 1p 1n 0 1p", "let a = v(x)", "wrdata a.txt a"]
-    assert parts.seed_lines(state, "s3.txt") == ["alterparam code=3", "reset", "op", "wrnodev s3.txt"]
-    with pytest.raises(PartsError):
-        parts.seed_lines(["reset", "op", "wrdata a.txt a"], "s3.txt")
-
-
-def test_nodesets_from_written_node_voltages(tmp_path):
-    source, target = tmp_path / "s.txt", tmp_path / "s.sp"
-    assert not parts.nodesets(str(source), str(target))
-    source.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n")
-    assert not parts.nodesets(str(source), str(target))
-    source.write_text("* Intermediate Transient Solution\n.ic v(vcc) = 1.5\n.ic v(xdut.vtune) = 2.233\n")
-    assert parts.nodesets(str(source), str(target))
-    assert target.read_text().split("\n")[1:3] == [".nodeset v(vcc) = 1.5", ".nodeset v(xdut.vtune) = 2.233"]
-
-
-def test_seeded_deck_starts_from_its_nodesets(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    found = [(5, (["reset", "tran 1p 1n", "wrdata a.txt v(a)"], []))]
-    solver = [*parts.FAST, *parts.SEEDED, ".include /f/b_seed5.sp"]
-    path = parts.write_part(str(tmp_path), "b_seeded5", "title", ["R1 a 0 1"], [], [], found, solver)
-    lines = open(path).read().split("\n")
-    assert lines[1:5] == [".include /h.spice", parts.FAST[0], ".options noopiter=0", ".include /f/b_seed5.sp"]
-
-
-def test_inline_gives_a_state_its_values_as_params():
-    state = ["alterparam code=3", "reset", "tran 1p 1n 0 1p", "alterparam step_to=-1", "wrdata a.txt a"]
-    params, lines = parts.inline(state, ["alterparam drive=400/1000", "alterparam code=2"])
-    assert params == [".param drive=400/1000", ".param code=2", ".param code=3"]
-    assert lines == ["tran 1p 1n 0 1p", "alterparam step_to=-1", "wrdata a.txt a"]

@@ -81,12 +81,10 @@ def chain_fragment(folder):
     return path
 
 
-def write_deck(folder, name, title, fragments, control, solver=(), params=()):
-    """A deck; solver lines stand after the header, as benches/parts.py gives them, and params after
-    the fragments, whose .param defaults they override."""
+def write_deck(folder, name, title, fragments, control, solver=()):
+    """A deck; solver lines stand after the header, as benches/parts.py gives them."""
     text = [title, f".include {os.environ['SIGNOFF_HEADER']}", *solver]
     text += [f".include {path}" for path in [os.environ["SIGNOFF_NETLIST"]] + list(fragments)]
-    text += list(params)
     text += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"] + control + [".endc", ".end", ""]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -129,55 +127,19 @@ class Block:
         return found
 
 
-def failed_in(runs, texts):
-    """{block name: (block, failed state indices)} of [(block, deck, indices)] and their logs."""
-    found = {}
-    for (block, deck, indices), text in zip(runs, texts):
-        found.setdefault(block.name, (block, []))[1].extend(
-            parts.failed_states(os.path.basename(deck)[:-3], indices, text))
-    return found
-
-
-def run_seeded(folder, blocks):
-    """As benches/parts.py does: each state's operating point alone with the sparse solver, written as
-    nodesets, and the state under KLU from them, a deck each parsed once. {block name: (block, states that fail)}."""
-    seeds = []
-    for block in blocks:
-        for number, part in enumerate(split(block.states, JOBS)):
-            control = []
-            for index, (_, params) in part:
-                control += [f"echo {parts.MARK} {index} begin", *[f"alterparam {name}={value}" for name, value in params],
-                            "reset", "op", f"wrnodev {block.name}_seed{index}.txt", f"echo {parts.MARK} {index} end"]
-            deck = write_deck(folder, f"{block.name}_{number}_seed", block.title, block.fragments, control, parts.SURE)
-            seeds.append((block, deck, [index for index, _ in part]))
-    seed_failed = failed_in(seeds, run_all(folder, [deck for _, deck, _ in seeds], strict=False))
-    runs = []
-    still = {block.name: (block, []) for block in blocks}
-    for block in blocks:
-        for index in range(len(block.states)):
-            stem = os.path.join(folder, f"{block.name}_seed{index}")
-            if index in seed_failed[block.name][1] or not parts.nodesets(stem + ".txt", stem + ".sp"):
-                still[block.name][1].append(index)
-                continue
-            values, control = parts.inline(transient_states([block.states[index]], block.saves, block.columns,
-                                                            block.step_ps, block.stop_ns), [])
-            solver = [*parts.FAST, *parts.SEEDED, f".include {stem}.sp"]
-            runs.append((block, write_deck(folder, f"{block.name}_state{index}", block.title, block.fragments,
-                                           control, solver, values), [index]))
-    if runs:
-        for name, (_, failed) in failed_in(runs, run_all(folder, [deck for _, deck, _ in runs], strict=False)).items():
-            still[name][1].extend(failed)
-    return still
-
-
 def run_blocks(folder, blocks):
-    """Every block's states under KLU from nodesets of their sparse operating points; a state whose operating
-    point or KLU run fails runs again with the sparse solver, whose logs must be clean."""
-    still = run_seeded(folder, blocks)
-    for block, failed in still.values():
+    """Every block's states with KLU, then those that failed under it with the sparse solver, whose logs must be clean."""
+    first = [(block, deck, indices) for block in blocks
+             for deck, indices in block.decks(folder, range(len(block.states)), parts.FAST)]
+    texts = run_all(folder, [deck for _, deck, _ in first], strict=False)
+    again = {}
+    for (block, deck, indices), text in zip(first, texts):
+        name = os.path.basename(deck)[:-3]
+        failed = parts.failed_states(name, indices, text)
         if failed:
-            print(f"model: {block.name}: states {sorted(failed)} run again with the sparse solver", file=sys.stderr)
-    second = [deck for block, failed in still.values() if failed
+            print(f"model: {name}: states {failed} run again with the sparse solver", file=sys.stderr)
+        again.setdefault(block.name, (block, []))[1].extend(failed)
+    second = [deck for block, failed in again.values() if failed
               for deck, _ in block.decks(folder, sorted(failed), parts.SURE, "_sparse")]
     if second:
         run_all(folder, second)

@@ -32,6 +32,9 @@ a clean clone with an empty HOME.
    * - 6
      - Commit 3c35cd6: the codes bench at a 1 ps trap step instead of 0.75 ps (its half-step check below), and the stress bench's supply ramps at a 0.1 ns largest step.
      - 71.2 minutes (4269 s for `make test`, span 1:10:51) and 474.1 CPU-minutes, green, the chain configuration SIGNOFF OPEN on edge_swing alone and the core's SIGNOFF PASS; nothing else ran on the machine. The codes bench took 148.8 CPU-minutes against 199.5, range 65.5, irr 63.3, stress 55.9, model 43.7, settle 24.7 and band_bit_stuck 19.8. Still over the limit.
+   * - 7
+     - Commit 2eb73c5, since reverted. In the sign-off run of commit 24792da (146.5 minutes, 1053 CPU-minutes on a machine about half as fast as that of attempt 6) KLU's own operating point failed on 226 of the 1031 states of the parts, each after every fallback (dynamic gmin, true gmin, source stepping, transient operating point), and the failed attempts and the whole sparse reruns took 416 of the 1053 CPU-minutes. So every state's operating point was first found alone with the sparse solver and written with wrnodev, and the state then ran under KLU from those nodesets with Newton first (noopiter=0), one deck a state with its alterparam values as .param lines, parsed once; the model bench's block runs likewise.
+     - Red, 127.5 minutes for the whole `.ci/run` on the machine of the 24792da run, nothing else running. Two faults of the change: the wrnodev files were named like the stress and quiet benches' data files, which their measurement read (header must begin with 'time'), so lv_stress, hv_stress, npn_bc_forward and quiet gave no value; and with a deck a state, a short run took its slots one by one among hundreds of waiting processes, and two irr runs and one range run were stopped at their 30 minute time-out. Every figure that was read agreed with the 24792da run within 0.001 (phase_monotonic 0.6321 against 0.6324 deg), the stress and quiet figures read again from the run's own files without the wrnodev files equalled it, and no state ran again with the sparse solver. The CPU time fell only 8.5% (963.6 against 1053 CPU-minutes, summed from the parts' lines): codes 279.9 against 327.2, model 78.4 against 97.9, settle 51.8 against 63.8, but stress rose to 143.4 from 124.3 and the faults and core_range rose too. The sparse operating point of every state (about 10 s of CPU with its parse on this machine) costs about what the failed KLU attempts and reruns cost, except on the 6.85 ns states. With no time left for a second whole run, the change was reverted.
 
 A phase DAC whose tree levels 2 to 5 and root switch are two and four times wider would let the
 codes be read at about 4.85 ns, about 45 CPU-minutes less. It was not run in CI, because the wider

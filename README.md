@@ -140,7 +140,7 @@ The whole `.ci/run` of commit 24792da in a clean clone with an empty HOME took 1
 | extraction | biops_core | 1 | CPU not measured | 0:05 | 0:05 |
 | Total | | 145 | 1053.3 | | 2:26:02 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every state's transient runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain, but KLU's own operating point fails on about one state in five (226 of the 1031 states of the parts in the 24792da run), each time after every fallback, and which ones depends on the state's parameters and the netlist. In that run such a state ran again whole with the sparse solver, and the failed attempts and reruns took 416 of its 1053 CPU-minutes. Now each state's operating point is first found alone with the sparse solver, in parts side by side, and written as nodesets, and the state then runs under KLU from them, one ngspice process a state; Newton starts at the solution and ends in a few iterations, and the operating point is still solved in full (benches/parts.py, and the model bench's block runs likewise). A state whose operating point or KLU run fails still runs whole with the sparse solver. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
