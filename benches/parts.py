@@ -5,16 +5,32 @@ A state ends at its wrdata. Each state is led by the alterparam values in force 
 stood in the deck, so it runs exactly as in one run of the whole deck.
 
 Parts run with the KLU solver, which takes about 60% of the default sparse solver's time on the
-extracted chain and gives the same waveforms within 2 uV. Its operating point fails on some states
-(a singular matrix in its first gmin steps), so a state whose log shows any failure runs again in a
-part of its own with the sparse solver, and only that run must be clean. rshunt (1 Tohm from every
-node to ground, at most 3.3 pA a node) is given to both, so a state reads the same either way.
-The reruns are urgent in the machine-wide pool of slots, because they end their bench.
+extracted chain and gives the same waveforms within 2 uV. Its own operating point fails on some
+states: a singular matrix in its first gmin steps, after which every other fallback fails too. So
+the first run of a state tries dynamic gmin stepping alone, and a state that fails there has its
+operating point found alone by the sparse solver and written with wrnodev, and runs again under KLU
+from those nodesets, in a deck of its own parsed once, with Newton first: it starts at the solution
+and ends in a few iterations. The nodesets only start the operating point, which is solved again in
+full. A state that fails that way too runs whole with the sparse solver. Only the last run of a
+state must be clean. rshunt (1 Tohm from every node to ground, at most 3.3 pA a node) is given to
+every run, so a state reads the same either way. The reruns are urgent in the machine-wide pool of
+slots, because they end their bench.
+
+With --share, a deck run with the same header, netlist, deck text and this script gives the same
+files, so its files are kept in build/shared under a digest of those inputs, and a later run of
+the same inputs copies them instead of simulating again. The model bench's chain reference is the
+codes deck at the typical corner, which the codes bench runs too: whichever of the two takes the
+digest's lock first simulates, and the other waits for the lock and copies the files, each checked
+against the digest of its content that was written with it.
 """
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -37,9 +53,21 @@ FAILURE = re.compile(
     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
     r"^Too (few|many) parameters for subcircuit|^Warning from checkvalid|^Warning: (upper|lower) limit|"
     r"^Note: Transient op started", re.M)
-# solver lines after the header: KLU first, the sparse solver for a state that failed under it
-FAST = [".options klu rshunt=1e12"]
+# solver lines after the header: KLU first, the sparse solver for the operating point of a state
+# that failed under it and for a state that fails from nodesets too. KLU's relative pivot threshold
+# 1e-5 (ngspice's default is 1e-3) let 5 of 5 states that had failed find their operating point in
+# scratch runs, and left 4 of the 32 codes at typical failing where 9 had.
+FAST = [".options klu rshunt=1e12 pivrel=1e-5 srcsteps=0"]
 SURE = [".options sparse rshunt=1e12"]
+# The first KLU run of a state gives up when dynamic gmin stepping fails: under KLU the later
+# fallbacks (true gmin stepping, source stepping, the transient operating point) have never found
+# the operating point after it, and cost three times as long as the failed stepping itself.
+FAST_CONTROL = ["set dyngmin", "optran 0 1 0 0 0 0"]
+# A run from nodesets tries Newton first, which the sign-off options skip (noopiter) for a cold start.
+SEEDED = [".options noopiter=0"]
+# wrnodev's output and the nodesets made of it; names that no measurement's file pattern matches
+SEED_OUT = "{bench}_seed{index}.op"
+SEED_DECK = "{bench}_seed{index}.nodeset"
 # echoed around each state, so that its lines of the log can be told apart
 MARK = "parts_state"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -298,19 +326,163 @@ def failed_states(name, indices, text):
     return failed
 
 
-def run_parts(folder, bench, title, netlist, params, preamble, found, parts, jobs, solver, suffix, urgent):
-    """Parts of the chosen states run side by side: [(name, indices, code, text)], with a line of CPU each."""
-    decks = []
-    for number, chosen in enumerate(share([state for _, state in found], max(1, parts)), 1):
-        name = f"{bench}_part{number}{suffix}"
-        picked = [found[index] for index in chosen]
-        decks.append((name, write_part(folder, name, title, netlist, params, preamble, picked, solver),
-                      [index for index, _ in picked]))
+# Reruns from nodesets
+
+def seed_lines(state, path):
+    """A state's lines up to its transient, then its operating point written to path."""
+    lines = []
+    for line in state:
+        if line.split()[0].lower() == "tran":
+            return lines + ["op", f"wrnodev {path}"]
+        lines.append(line)
+    raise PartsError(f"a state without a transient: '{state[0]}'")
+
+
+def inline(state, before):
+    """(.param lines, control lines) of a state in a deck of its own: the alterparam values in force
+    at its transient become .param lines, which stand after every other .param and so win, and the
+    reset that would parse the deck again goes. The deck is then parsed once."""
+    params, lines, ran = [], [], False
+    for line in [*before, *state]:
+        first = line.split()[0].lower()
+        if not ran and first == "alterparam":
+            params.append(".param " + line.split(None, 1)[1].strip())
+        elif not ran and first == "reset":
+            continue
+        else:
+            ran = ran or first == "tran"
+            lines.append(line)
+    return params, lines
+
+
+def nodesets(source, target):
+    """The node voltages that wrnodev wrote (.ic lines) as a deck of .nodeset lines; False if there are none."""
+    if not os.path.exists(source):
+        return False
+    with open(source) as handle:
+        found = [".nodeset " + line[4:].strip() for line in handle if line.startswith(".ic ")]
+    if not found:
+        return False
+    with open(target, "w") as handle:
+        handle.write("\n".join(["* nodesets from the sparse solver's operating point", *found, ""]))
+    return True
+
+
+def run_decks(folder, decks, jobs, urgent):
+    """[(name, deck, indices)] run side by side: [(name, indices, code, text)], with a line of CPU each."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
         done = list(pool.map(lambda part: run_part(folder, part[1], urgent), decks))
     for (name, _, indices), (_, _, cpu, wall) in zip(decks, done):
         note(f"{name}: {len(indices)} states, {cpu:.0f} s of CPU, {wall:.0f} s")
     return [(name, indices, code, text) for (name, _, indices), (code, text, _, _) in zip(decks, done)]
+
+
+def run_seeded(folder, bench, title, netlist, params, preamble, found, parts, jobs):
+    """The given states from nodesets of their sparse operating points, under KLU; the states that still fail."""
+    seeds = [(index, (seed_lines(state, SEED_OUT.format(bench=bench, index=index)), before))
+             for index, (state, before) in found]
+    common = (folder, bench, title, netlist, params, preamble)
+    ready = []
+    for name, indices, _, text in run_parts(*common, seeds, parts, jobs, SURE, "_seed", True):
+        failed = failed_states(name, indices, text)
+        for index in indices:
+            if index not in failed and nodesets(os.path.join(folder, SEED_OUT.format(bench=bench, index=index)),
+                                                os.path.join(folder, SEED_DECK.format(bench=bench, index=index))):
+                ready.append(index)
+    decks = []
+    chosen = dict(found)
+    for index in sorted(ready):
+        name = f"{bench}_state{index}"
+        solver = [*FAST, *SEEDED, f".include {os.path.join(folder, SEED_DECK.format(bench=bench, index=index))}"]
+        values, lines = inline(*chosen[index])
+        decks.append((name, write_part(folder, name, title, netlist, params + values, preamble, [(index, (lines, []))],
+                                       solver), [index]))
+    still = [index for index, _ in found if index not in ready]
+    if decks:
+        for name, indices, _, text in run_decks(folder, decks, jobs, True):
+            still += failed_states(name, indices, text)
+    return sorted(still)
+
+
+def run_parts(folder, bench, title, netlist, params, preamble, found, parts, jobs, solver, suffix, urgent,
+              control=()):
+    """Parts of the chosen states run side by side: [(name, indices, code, text)], with a line of CPU each.
+    control lines stand after the deck's own preamble."""
+    decks = []
+    for number, chosen in enumerate(share([state for _, state in found], max(1, parts)), 1):
+        name = f"{bench}_part{number}{suffix}"
+        picked = [found[index] for index in chosen]
+        decks.append((name, write_part(folder, name, title, netlist, params, [*preamble, *control], picked, solver),
+                      [index for index, _ in picked]))
+    return run_decks(folder, decks, jobs, urgent)
+
+
+# Shared results
+
+SHARED = os.path.join(ROOT, "build", "shared")
+
+
+def inputs_digest(lines):
+    """Digest of all that a run's files follow from: the header, the netlist less its comment lines,
+    the deck's lines with their includes, the ngspice start-up file and this script."""
+    digest = hashlib.sha256()
+    paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath(__file__)]
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    paths += [init] if os.environ.get("SPICE_USERINIT_DIR") and os.path.exists(init) else []
+    for path in paths:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+        if path == os.environ["SIGNOFF_NETLIST"]:
+            text = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
+        digest.update(text.encode() + b"\0")
+    digest.update("\n".join(lines).encode())
+    return digest.hexdigest()
+
+
+def written_files(found):
+    """The files that the states write, by name, in the deck's order."""
+    names = []
+    for state, _ in found:
+        for line in state:
+            words = line.split()
+            if words[0].lower() in WRITES and len(words) > 1:
+                names.append(words[1])
+    return names
+
+
+def file_digest(path):
+    with open(path, "rb") as handle:
+        return hashlib.sha256(handle.read()).hexdigest()
+
+
+def take_shared(key, names, folder):
+    """Copy a kept run's files into folder; False where there is none or a file differs from its digest."""
+    manifest = os.path.join(SHARED, key, "files.json")
+    if not os.path.exists(manifest):
+        return False
+    with open(manifest) as handle:
+        kept = json.load(handle)
+    if sorted(kept) != sorted(names):
+        return False
+    for name in names:
+        source = os.path.join(SHARED, key, name)
+        if not os.path.exists(source) or file_digest(source) != kept[name]:
+            return False
+    for name in names:
+        shutil.copyfile(os.path.join(SHARED, key, name), os.path.join(folder, name))
+    return True
+
+
+def keep_shared(key, names, folder):
+    target = os.path.join(SHARED, key)
+    shutil.rmtree(target, ignore_errors=True)
+    os.makedirs(target)
+    kept = {}
+    for name in names:
+        shutil.copyfile(os.path.join(folder, name), os.path.join(target, name))
+        kept[name] = file_digest(os.path.join(target, name))
+    with open(os.path.join(target, "files.json"), "w") as handle:
+        json.dump(kept, handle, indent=1)
 
 
 def main(argv=None):
@@ -321,6 +493,8 @@ def main(argv=None):
                          help="parts run at once (default every part, or PARTS_JOBS)")
     options.add_argument("--urgent", action="store_true",
                          help="take freed ngspice slots before other benches (for a bench that sign-off starts late)")
+    options.add_argument("--share", action="store_true",
+                         help="keep the files in build/shared, or take them from there, for a run of the same inputs")
     args = options.parse_args(argv)
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
@@ -334,18 +508,34 @@ def main(argv=None):
             title = handle.readline().strip()
         netlist, control = split_deck(list(deck_lines(args.deck)), defined_cells(os.environ["SIGNOFF_NETLIST"]))
         preamble, found = states(unroll(control))
+        if args.share:
+            names = written_files(found)
+            key = inputs_digest([title, *netlist, ".control", *preamble, *(line for state, _ in found for line in state)])
+            os.makedirs(SHARED, exist_ok=True)
+            # held until the process ends: a run of the same inputs waits here, and no slot is held meanwhile
+            lock = open(os.path.join(SHARED, f"{key}.lock"), "w")
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if take_shared(key, names, folder):
+                note(f"{len(names)} files of a run of the same inputs taken from build/shared/{key[:16]}, 0 s of CPU")
+                return 0
         found = list(enumerate(found))
         common = (folder, bench, title, netlist, header_params(os.environ["SIGNOFF_HEADER"]), preamble)
         again = []
-        for name, indices, _, text in run_parts(*common, found, args.parts, args.jobs, FAST, "", args.urgent):
+        for name, indices, _, text in run_parts(*common, found, args.parts, args.jobs, FAST, "", args.urgent,
+                                                FAST_CONTROL):
             failed = failed_states(name, indices, text)
             if failed:
-                note(f"{name}: states {failed} run again with the sparse solver")
+                note(f"{name}: states {failed} run again under KLU from their sparse operating points")
             again += failed
         if again:
-            for name, _, code, text in run_parts(*common, [found[index] for index in sorted(again)],
+            again = run_seeded(*common, [found[index] for index in sorted(again)], args.parts, args.jobs)
+        if again:
+            note(f"states {again} run again with the sparse solver")
+            for name, _, code, text in run_parts(*common, [found[index] for index in again],
                                                  args.parts, args.jobs, SURE, "_sparse", True):
                 check(name, code, text)
+        if args.share:
+            keep_shared(key, names, folder)
     except (PartsError, OSError) as error:
         note(str(error))
         return 1

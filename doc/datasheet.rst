@@ -385,7 +385,7 @@ The model's phase map covers every quadrant and code from 24.25 to 29.5 GHz in 0
 The model
 ---------
 
-phase_model (model/phase_model.sv) gives the lag and the swing at any quadrant, code and LO frequency from the equations of the chain. The code selects a string tap voltage. f0, the loaded Q, a gain and a delay of the tank are interpolated in vtune between grid points, and the tank adds atan(Q (f/f0 - f0/f)) of lag. The output buffer adds a fixed resonance of its own and limits in amplitude. The front end adds a lag for each quadrant, quadratic in frequency. Every parameter comes from block runs that the model bench (benches/model/model.py) makes at the corner itself: the DAC's taps and output impedance at every code, the core against vtune driven by the input buffer, polyphase filter and selector, and each quadrant's lag at the core input. The bench then runs the chain with the extracted core at every code at 28 GHz, read settled at 6.85 ns, and prints the largest difference, which is the model row. In the sign-off run that difference is 1.55 degrees at tt. Because the front-end runs are read at 0.85 ns, each grid point is placed at the vtune measured while it was read.
+phase_model (model/phase_model.sv) gives the lag and the swing at any quadrant, code and LO frequency from the equations of the chain. The code selects a string tap voltage. f0, the loaded Q, a gain and a delay of the tank are interpolated in vtune between grid points, and the tank adds atan(Q (f/f0 - f0/f)) of lag. The output buffer adds a fixed resonance of its own and limits in amplitude. The front end adds a lag for each quadrant, quadratic in frequency. Every parameter comes from block runs that the model bench (benches/model/model.py) makes at the corner itself: the DAC's taps and output impedance at every code, the core against vtune driven by the input buffer, polyphase filter and selector, and each quadrant's lag at the core input. The bench then takes the chain with the extracted core at every code at 28 GHz, read settled at 6.85 ns, from the codes deck at the same corner (the codes bench's own run of it where both ran on the same netlist), and prints the largest difference, which is the model row. In the sign-off run that difference is 1.55 degrees at tt. Because the front-end runs are read at 0.85 ns, each grid point is placed at the vtune measured while it was read.
 
 Away from 28 GHz the map is the model's alone. Its arc from code 0 to code 31 can be set against the range bench, which runs the chain at codes 0 and 31. The table below is from the sign-off run of commit 93550d9, on the first drawing of the core with capacitance-only extraction and gear at 1 ps, and has not been made again (listed with the curves):
 

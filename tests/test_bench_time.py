@@ -148,3 +148,22 @@ def test_fault_rerun_is_named_after_the_fault(tmp_path, capsys):
     code, text, _ = run_tool([out], capsys)
     assert code == 0
     assert rows(text)["q_crossed (range)"][1:4] == ["biops", "1", f"{202 / 60:.1f}"]
+
+
+def test_state_decks_and_shared_files_are_read(tmp_path, capsys):
+    out = output_folder(tmp_path)
+    codes = "python3 benches/parts.py benches/codes.sp --parts 2 --share && python3 benches/measure.py codes"
+    folder = bench_run(out, "codes", "tt", "bench_time_range_output.txt", codes, 0, 60,
+                       ["codes_part1", "codes_part2", "codes_part1_seed", "codes_state3"])
+    log = folder / "command.log"
+    log.write_text("parts: codes_part1: 2 states, 100 s of CPU, 101 s\nparts: codes_part2: 2 states, 90 s of CPU, 91 s\n"
+                   "parts: codes_part2: states [3] run again under KLU from their sparse operating points\n"
+                   "parts: codes_part1_seed: 1 states, 8 s of CPU, 9 s\nparts: codes_state3: 1 states, 50 s of CPU, 51 s\n")
+    os.utime(log, (EPOCH + 60, EPOCH + 60))
+    taken = bench_run(out, "codes", "ff_hot", "bench_time_range_output.txt", codes, 0, 30)
+    log = taken / "command.log"
+    log.write_text("parts: 32 files of a run of the same inputs taken from build/shared/0123456789abcdef, 0 s of CPU\n")
+    os.utime(log, (EPOCH + 30, EPOCH + 30))
+    code, text, error = run_tool([out], capsys)
+    assert code == 0, error
+    assert rows(text)["codes"][3] == f"{248 / 60:.1f}"

@@ -131,3 +131,84 @@ def test_part_deck_marks_states_and_solver(tmp_path, monkeypatch):
     assert lines[1:3] == [".include /h.spice", parts.FAST[0]]
     body = lines[lines.index("set x") + 1:lines.index(".endc")]
     assert body == ["echo parts_state 3 begin", "alterparam code=3", "tran 1p 1n", "wrdata a.txt v(a)", "echo parts_state 3 end"]
+
+
+def test_seed_lines_stop_at_the_transient():
+    state = ["alterparam code=3", "reset", "tran 1p 1n 0 1p", "let a = v(x)", "wrdata a.txt a"]
+    assert parts.seed_lines(state, "s3.op") == ["alterparam code=3", "reset", "op", "wrnodev s3.op"]
+    with pytest.raises(PartsError):
+        parts.seed_lines(["reset", "op", "wrdata a.txt a"], "s3.op")
+
+
+def test_seed_files_match_no_data_pattern():
+    for pattern in (parts.SEED_OUT, parts.SEED_DECK):
+        name = pattern.format(bench="stress", index=4)
+        assert not name.endswith(".txt") and not name.endswith(".sp")
+
+
+def test_nodesets_from_written_node_voltages(tmp_path):
+    source, target = tmp_path / "s.op", tmp_path / "s.nodeset"
+    assert not parts.nodesets(str(source), str(target))
+    source.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n")
+    assert not parts.nodesets(str(source), str(target))
+    source.write_text("* Intermediate Transient Solution\n.ic v(vcc) = 1.5\n.ic v(xdut.vtune) = 2.233\n")
+    assert parts.nodesets(str(source), str(target))
+    assert target.read_text().split("\n")[1:3] == [".nodeset v(vcc) = 1.5", ".nodeset v(xdut.vtune) = 2.233"]
+
+
+def test_seeded_deck_starts_from_its_nodesets(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    found = [(5, (["tran 1p 1n", "wrdata a.txt v(a)"], []))]
+    solver = [*parts.FAST, *parts.SEEDED, ".include /f/b_seed5.nodeset"]
+    path = parts.write_part(str(tmp_path), "b_state5", "title", ["R1 a 0 1"], [], [], found, solver)
+    lines = open(path).read().split("\n")
+    assert lines[1:5] == [".include /h.spice", parts.FAST[0], ".options noopiter=0", ".include /f/b_seed5.nodeset"]
+
+
+def test_inline_gives_a_state_its_values_as_params():
+    state = ["alterparam code=3", "reset", "tran 1p 1n 0 1p", "alterparam step_to=-1", "wrdata a.txt a"]
+    params, lines = parts.inline(state, ["alterparam drive=400/1000", "alterparam code=2"])
+    assert params == [".param drive=400/1000", ".param code=2", ".param code=3"]
+    assert lines == ["tran 1p 1n 0 1p", "alterparam step_to=-1", "wrdata a.txt a"]
+
+
+def test_written_files_in_deck_order():
+    found = [(["reset", "tran 1p 1n", "wrdata b.txt v(b)"], []), (["tran 1p 1n", "wrdata a.txt v(a)"], [])]
+    assert parts.written_files(found) == ["b.txt", "a.txt"]
+
+
+def shared_env(tmp_path, monkeypatch, netlist_comment="* The cells of bench codes"):
+    header, netlist = tmp_path / "header.spice", tmp_path / f"cells{len(netlist_comment)}.spice"
+    header.write_text("* tt\n.temp 27\n")
+    netlist.write_text(f"{netlist_comment}\n.subckt x a\nR1 a 0 1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+
+def test_inputs_digest_ignores_netlist_comments_only(tmp_path, monkeypatch):
+    shared_env(tmp_path, monkeypatch)
+    first = parts.inputs_digest(["title", "tran 1p 1n"])
+    shared_env(tmp_path, monkeypatch, "* The cells of bench model")
+    assert parts.inputs_digest(["title", "tran 1p 1n"]) == first
+    assert parts.inputs_digest(["title", "tran 1p 2n"]) != first
+    (tmp_path / "header.spice").write_text("* ff_hot\n.temp 85\n")
+    assert parts.inputs_digest(["title", "tran 1p 1n"]) != first
+
+
+def test_shared_files_are_kept_and_taken_whole(tmp_path, monkeypatch):
+    monkeypatch.setattr(parts, "SHARED", str(tmp_path / "shared"))
+    made, other = tmp_path / "made", tmp_path / "other"
+    made.mkdir()
+    other.mkdir()
+    for name in ("a.txt", "b.txt"):
+        (made / name).write_text(f"time out\n0 {name}\n")
+    assert not parts.take_shared("k", ["a.txt", "b.txt"], str(other))
+    parts.keep_shared("k", ["a.txt", "b.txt"], str(made))
+    assert not parts.take_shared("k", ["a.txt"], str(other))
+    assert parts.take_shared("k", ["a.txt", "b.txt"], str(other))
+    assert (other / "b.txt").read_text() == "time out\n0 b.txt\n"
+    (tmp_path / "shared" / "k" / "a.txt").write_text("time out\n0 changed\n")
+    (other / "a.txt").unlink()
+    assert not parts.take_shared("k", ["a.txt", "b.txt"], str(tmp_path / "third"))

@@ -23,6 +23,8 @@ CPU_LINES = {
     "logic": re.compile(rf"logic: \d+ Icarus runs, ({NUMBER}) s of CPU"),
     "flow": re.compile(rf"flow: ({NUMBER}) s of CPU"),
 }
+# parts.py's line for a run whose files it took from an earlier run of the same inputs
+SHARED_LINE = re.compile(r"parts: \d+ files of a run of the same inputs taken from build/shared/\w+, 0 s of CPU")
 # a line that claims to be a CPU line, whole or not
 CLAIMS = re.compile(r"^(parts|model|logic|flow): .*(CPU|\d+ states\b|\bruns,)")
 CHECKS = {"drc": "DRC", "lvs": "LVS", "pex": "extraction"}
@@ -109,6 +111,9 @@ def cpu_seconds(text, script, where):
         line = line.strip()
         if not CLAIMS.match(line) or not line.startswith(script + ":"):
             continue
+        if script == "parts" and SHARED_LINE.fullmatch(line):
+            found = True
+            continue
         match = pattern.fullmatch(line)
         if match is None:
             raise BenchTimeError(f"{where}: garbled CPU line {line!r}")
@@ -138,8 +143,9 @@ def bench_run(folder):
         seconds, parts = cpu_seconds(text, script, command)
         run.cpu += seconds
         if script == "parts":
-            # parts.py writes every part's deck before it starts them, and prints a line for each.
-            decks = sorted(path.stem for path in folder.glob("*_part*.sp"))
+            # parts.py writes every part's deck, and a deck for each state it runs again from
+            # nodesets, before it starts them, and prints a line for each.
+            decks = sorted(path.stem for pattern in ("*_part*.sp", "*_state*.sp") for path in folder.glob(pattern))
             if sorted(parts) != decks:
                 raise BenchTimeError(f"{command}: CPU lines for {sorted(parts)}, part decks {decks}")
     return run

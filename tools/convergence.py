@@ -22,6 +22,8 @@ import parts  # noqa: E402
 
 CONFIGS = ("signoff/biops.toml", "signoff/biops_core.toml")
 MODEL_SCRIPT = "benches/model/model.py"
+# the model bench's chain reference (its --chain-deck default)
+CHAIN_DECK = "benches/codes.sp"
 # model.py starts this many ngspice processes at once, whatever it is told
 MODEL_PROCESSES = 4
 DEFAULT_MINUTES = 30
@@ -240,7 +242,10 @@ def prepare(bench, work, jobs):
         step = model_step(entry["command"])
         bench.steps = [f"{step:g}p"]
         command = re.sub(r"\s*--step-ps[ =]\S+", "", entry["command"])
-        half["command"] = command.replace(MODEL_SCRIPT, f"{MODEL_SCRIPT} --step-ps {step / 2:g}", 1)
+        # the chain reference is the codes deck, halved as the codes bench's copy is
+        target, chain_steps = copy_deck(CHAIN_DECK, work)
+        bench.steps += [chain for chain in chain_steps if chain not in bench.steps]
+        half["command"] = command.replace(MODEL_SCRIPT, f"{MODEL_SCRIPT} --step-ps {step / 2:g} --chain-deck {shown(target)}", 1)
         bench.processes, bench.fixed = MODEL_PROCESSES, True
         bench.cost = float("inf")
     elif "command" in entry:

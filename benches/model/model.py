@@ -35,9 +35,6 @@ CYCLES = 10
 JOBS = 8
 # a value echoed by a deck: name, code and number, alone on its line
 ECHOED = re.compile(r"^(\w+) (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.M)
-# The cascode gates take charge from vtune as the tank swing builds, and the DAC gives it back
-# over several ns, so the chain reference is read as late as the codes bench reads.
-CHAIN_STOP_NS = 6.85
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
@@ -81,10 +78,12 @@ def chain_fragment(folder):
     return path
 
 
-def write_deck(folder, name, title, fragments, control, solver=()):
-    """A deck; solver lines stand after the header, as benches/parts.py gives them."""
+def write_deck(folder, name, title, fragments, control, solver=(), params=()):
+    """A deck; solver lines stand after the header, as benches/parts.py gives them, and params after
+    the fragments, whose .param defaults they override."""
     text = [title, f".include {os.environ['SIGNOFF_HEADER']}", *solver]
     text += [f".include {path}" for path in [os.environ["SIGNOFF_NETLIST"]] + list(fragments)]
+    text += list(params)
     text += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"] + control + [".endc", ".end", ""]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -122,24 +121,73 @@ class Block:
         found = []
         for number, part in enumerate(split([self.states[index] for index in chosen], JOBS)):
             control = transient_states(part, self.saves, self.columns, self.step_ps, self.stop_ns)
+            if list(solver) == parts.FAST:
+                control = [*parts.FAST_CONTROL, *control]
             deck = write_deck(folder, f"{self.name}_{number}{suffix}", self.title, self.fragments, control, solver)
             found.append((deck, [index for index, _ in part]))
         return found
 
 
+def failed_in(runs, texts):
+    """{block name: (block, failed state indices)} of [(block, deck, indices)] and their logs."""
+    found = {}
+    for (block, deck, indices), text in zip(runs, texts):
+        found.setdefault(block.name, (block, []))[1].extend(
+            parts.failed_states(os.path.basename(deck)[:-3], indices, text))
+    return found
+
+
+def run_seeded(folder, failed):
+    """As benches/parts.py does for a state that failed under KLU: its operating point alone with the
+    sparse solver, written as nodesets, and the state under KLU from them, a deck each parsed once.
+    failed is {block name: (block, state indices)}; so is what this returns, of the states that still fail."""
+    seeds = []
+    for block, indices in failed.values():
+        for number, part in enumerate(split([block.states[index] for index in indices], JOBS)):
+            control = []
+            for index, (_, params) in part:
+                out = parts.SEED_OUT.format(bench=block.name, index=index)
+                control += [f"echo {parts.MARK} {index} begin", *[f"alterparam {name}={value}" for name, value in params],
+                            "reset", "op", f"wrnodev {out}", f"echo {parts.MARK} {index} end"]
+            deck = write_deck(folder, f"{block.name}_{number}_seed", block.title, block.fragments, control, parts.SURE)
+            seeds.append((block, deck, [index for index, _ in part]))
+    seed_failed = failed_in(seeds, run_all(folder, [deck for _, deck, _ in seeds], strict=False))
+    runs = []
+    still = {block.name: (block, []) for block, _ in failed.values()}
+    for block, indices in failed.values():
+        for index in indices:
+            out = os.path.join(folder, parts.SEED_OUT.format(bench=block.name, index=index))
+            nodeset = os.path.join(folder, parts.SEED_DECK.format(bench=block.name, index=index))
+            if index in seed_failed[block.name][1] or not parts.nodesets(out, nodeset):
+                still[block.name][1].append(index)
+                continue
+            values, control = parts.inline(transient_states([block.states[index]], block.saves, block.columns,
+                                                            block.step_ps, block.stop_ns), [])
+            solver = [*parts.FAST, *parts.SEEDED, f".include {nodeset}"]
+            runs.append((block, write_deck(folder, f"{block.name}_state{index}", block.title, block.fragments,
+                                           control, solver, values), [index]))
+    if runs:
+        for name, (_, found) in failed_in(runs, run_all(folder, [deck for _, deck, _ in runs], strict=False)).items():
+            still[name][1].extend(found)
+    return still
+
+
 def run_blocks(folder, blocks):
-    """Every block's states with KLU, then those that failed under it with the sparse solver, whose logs must be clean."""
+    """Every block's states with KLU; a state that fails under it runs again under KLU from nodesets of its
+    sparse operating point, and one that fails that way too with the sparse solver, whose logs must be clean."""
     first = [(block, deck, indices) for block in blocks
              for deck, indices in block.decks(folder, range(len(block.states)), parts.FAST)]
-    texts = run_all(folder, [deck for _, deck, _ in first], strict=False)
     again = {}
-    for (block, deck, indices), text in zip(first, texts):
-        name = os.path.basename(deck)[:-3]
-        failed = parts.failed_states(name, indices, text)
+    for name, (block, failed) in failed_in(first, run_all(folder, [deck for _, deck, _ in first], strict=False)).items():
         if failed:
-            print(f"model: {name}: states {failed} run again with the sparse solver", file=sys.stderr)
-        again.setdefault(block.name, (block, []))[1].extend(failed)
-    second = [deck for block, failed in again.values() if failed
+            print(f"model: {name}: states {sorted(failed)} run again under KLU from their sparse operating points",
+                  file=sys.stderr)
+            again[name] = (block, sorted(failed))
+    still = run_seeded(folder, again) if again else {}
+    for block, failed in still.values():
+        if failed:
+            print(f"model: {block.name}: states {sorted(failed)} run again with the sparse solver", file=sys.stderr)
+    second = [deck for block, failed in still.values() if failed
               for deck, _ in block.decks(folder, sorted(failed), parts.SURE, "_sparse")]
     if second:
         run_all(folder, second)
@@ -233,14 +281,26 @@ def front_block(folder, taps, outputs, step_ps):
                  states, saves, columns, step_ps)
 
 
-def chain_block(folder, step_ps):
-    """The extracted chain at every code, quadrant 0, read as the codes bench reads."""
-    sources = chain_fragment(folder)
-    pins = os.path.join(BENCHES, "quad_pins.spice")
-    states = [(f"chain_c{code}.txt", [("code", code), ("quad", 0), ("flo_ghz", CHAIN_GHZ)]) for code in CODES]
-    columns = [("ref", "v(lo_src_p)-v(lo_src_n)"), ("out", "v(out_p)-v(out_n)")]
-    return Block("chain", "BIOPS model: extracted chain at every code", [sources, pins], states,
-                 ["lo_src_p", "lo_src_n", "out_p", "out_n"], columns, step_ps, CHAIN_STOP_NS)
+def chain_folder(folder):
+    return os.path.join(folder, "chain")
+
+
+def chain_reference(folder, deck):
+    """The extracted chain at every code, quadrant 0, 28 GHz: the codes deck (or a copy at another
+    step, from --chain-deck) through benches/parts.py with --share, so that where the codes bench has run it at this corner on the same netlist the
+    files are copied, and otherwise simulated here. It runs in a folder of its own, which holds no
+    .spiceinit, so ngspice starts as in the codes bench. Its ngspice CPU time counts as this bench's."""
+    os.makedirs(chain_folder(folder), exist_ok=True)
+    command = [sys.executable, os.path.join(BENCHES, "parts.py"), deck, "--parts", str(JOBS), "--share", "--urgent"]
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=chain_folder(folder)))
+    for line in done.stdout.splitlines():
+        print(f"chain reference: {line}", file=sys.stderr)
+        match = re.match(r"parts: \S+: \d+ states, (\d+(?:\.\d+)?) s of CPU", line)
+        if match:
+            CPU_SECONDS.append(float(match[1]))
+    if done.returncode != 0:
+        raise BenchError(f"the chain reference (benches/parts.py on {deck}) failed with {done.returncode}")
 
 
 # Measurements
@@ -457,8 +517,8 @@ def model_errors(model, chain_lags):
 def chain_lags(folder):
     lags = []
     for code in CODES:
-        filename = f"chain_c{code}.txt"
-        wave = measure.load(folder, filename, ("ref", "out"))
+        filename = f"codes_c{code}.txt"
+        wave = measure.load(chain_folder(folder), filename, ("ref", "out"))
         t = wave["time"]
         lags.append(measure.measure_state(wave, filename, t[0], t[-1], CYCLES, CHAIN_GHZ * 1e9)[1])
     return lags
@@ -466,7 +526,9 @@ def chain_lags(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--step-ps", type=float, default=1.0, help="largest transient step in ps (default 1)")
+    parser.add_argument("--step-ps", type=float, default=1.0, help="largest transient step of the block runs in ps (default 1); the chain reference takes the codes deck's")
+    parser.add_argument("--chain-deck", default=os.path.join("benches", "codes.sp"),
+                        help="the deck of the chain reference, from the project's root (default benches/codes.sp)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
@@ -477,8 +539,8 @@ def main(argv=None):
     try:
         spiceinit(folder)
         taps, outputs = dac_output(folder)
-        # the chain reference's long states first, so the short front-end states fill in behind them
-        run_blocks(folder, [chain_block(folder, args.step_ps), front_block(folder, taps, outputs, args.step_ps)])
+        run_blocks(folder, [front_block(folder, taps, outputs, args.step_ps)])
+        chain_reference(folder, args.chain_deck)
 
         params, grid_rows, buffer = fit_parameters(folder, taps)
         params_path = os.path.join(folder, "phase_model.params")

@@ -140,7 +140,7 @@ The whole `.ci/run` of commit 24792da in a clean clone with an empty HOME took 1
 | extraction | biops_core | 1 | CPU not measured | 0:05 | 0:05 |
 | Total | | 145 | 1053.3 | | 2:26:02 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run); such a state runs again with the sparse solver. The codes bench at tt gave the same figures within 0.0002 degrees either way. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run) and the model bench's chain reference 32 more. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run, and another extraction of the same drawing fails on others). The first run of a state tries dynamic gmin stepping alone, since under KLU no later fallback has found the operating point after it fails. Such a state has its operating point found by the sparse solver and written as nodesets, and runs again under KLU from them; only if that fails too does it run whole with the sparse solver. The codes bench at tt, at 28 and at 24.25 GHz, ran so on another extraction of the same drawing, which failed on other states, and gave the figures of the sign-off run of commit 24792da within 0.0001 degrees, 0.001 mV and 0.0001 dB. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run). The model bench's chain reference is the codes deck at tt, which the codes bench runs too: benches/parts.py keeps a run's files in build/shared under a digest of the header, the netlist, the deck and the script, and whichever of the two benches takes that digest's lock first simulates while the other waits and copies the files, each checked against its own digest. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
