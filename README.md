@@ -102,45 +102,45 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 24792da in a clean clone with an empty HOME took 146.5 minutes on 8 cores (8790 s for `make test`; the span below is 2:26:02) with no other run on the machine, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS, with its worst figures, and those of codes, stress and settle at each corner, within 0.01 of those of commit b46f44b above. The same runs on commit 45b71f1 took 74.2 minutes (4450 s for `make test`, 493 CPU-minutes). The 24792da run took about twice the CPU time in every bench, the logic and flow benches included, which no drawing touches, so the machine it ran on was about half as fast. Both are over the 60 minute limit, and the 24792da run is over the landing's 120 minutes (ci_time, listed). The table below is made by `make bench-time` from the 24792da run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points.
+The whole `.ci/run` of commit 4ab77da in a clean clone with an empty HOME took 103.7 minutes on 8 cores (6213 s for `make test`; the span below is 1:43:08) with no other run on the machine, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. Every figure of the chain configuration is within 0.0023 in its own unit of the sign-off run of commit 24792da, which took 146.5 minutes and 1053 CPU-minutes on the same kind of machine. This kind of machine takes about twice the CPU time of the fastest here, where the same runs of commit 45b71f1 took 74.2 minutes and 493 CPU-minutes. The run is inside the landing's 120 minutes and over the 40 minute limit (ci_time, listed). The table below is made by `make bench-time` from the 4ab77da run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points. The model bench took the codes bench's files at tt and simulated its block runs alone.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
-| extraction | biops | 1 | CPU not measured | 0:04 | 0:04 |
-| rotate | biops | 3 | 28.1 | 7:50 | 7:50 |
-| range | biops | 34 | 146.7 | 11:48 | 2:00:45 |
-| codes | biops | 4 | 327.2 | 53:05 | 1:58:52 |
-| irr | biops | 39 | 147.1 | 16:31 | 56:07 |
-| settle | biops | 3 | 63.8 | 39:32 | 39:44 |
-| power | biops | 1 | 0.6 | 1:07 | 1:07 |
-| stress | biops | 3 | 124.3 | 44:53 | 45:34 |
-| model | biops | 1 | 97.9 | 25:29 | 25:29 |
-| logic | biops | 1 | 0.4 | 0:29 | 0:29 |
-| flow | biops | 1 | 1.9 | 2:23 | 2:23 |
-| model_taps | biops | 1 | CPU not measured | 12:46 | 12:46 |
-| irr_drive | biops | 3 | 25.6 | 12:54 | 20:50 |
-| quiet | biops | 3 | 8.5 | 19:36 | 19:36 |
-| edges | biops | 6 | 15.6 | 8:40 | 9:55 |
-| phase_word_order (logic) | biops | 1 | 0.4 | 0:28 | 0:28 |
+| extraction | biops | 1 | CPU not measured | 0:05 | 0:05 |
+| rotate | biops | 3 | 23.1 | 10:55 | 10:55 |
+| range | biops | 34 | 122.2 | 19:40 | 1:35:41 |
+| codes | biops | 4 | 262.1 | 36:08 | 1:22:12 |
+| irr | biops | 39 | 110.2 | 16:56 | 41:59 |
+| settle | biops | 3 | 49.5 | 33:27 | 34:03 |
+| power | biops | 1 | 0.3 | 1:02 | 1:02 |
+| stress | biops | 3 | 105.1 | 33:55 | 35:15 |
+| model | biops | 1 | 14.5 | 6:32 | 6:32 |
+| logic | biops | 1 | 0.3 | 0:22 | 0:22 |
+| flow | biops | 1 | 1.5 | 1:57 | 1:57 |
+| model_taps | biops | 1 | CPU not measured | 10:39 | 10:39 |
+| irr_drive | biops | 3 | 19.7 | 4:32 | 9:37 |
+| quiet | biops | 3 | 7.0 | 18:46 | 18:46 |
+| edges | biops | 6 | 12.3 | 2:18 | 3:29 |
 | q_crossed (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
-| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| phase_word_order (logic) | biops | 1 | 0.3 | 0:22 | 0:22 |
 | code_bits_crossed (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
-| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 2:04 | 2:04 |
-| q_crossed (rotate) | biops | 1 | 5.7 | 2:58 | 2:58 |
-| band_bit_stuck (range) | biops | 9 | 25.7 | 3:04 | 13:56 |
-| core_range | biops_core | 9 | 16.7 | 13:23 | 13:32 |
+| band_bit_stuck (extraction) | biops | 1 | CPU not measured | 0:03 | 0:03 |
+| q_crossed (rotate) | biops | 1 | 6.1 | 3:10 | 3:10 |
+| code_bits_crossed (model_taps) | biops | 1 | CPU not measured | 2:41 | 2:41 |
+| band_bit_stuck (range) | biops | 9 | 28.0 | 2:11 | 6:29 |
+| core_range | biops_core | 9 | 12.6 | 10:39 | 10:43 |
 | tank_single_cut (build) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
 | cascode_gate_open (build) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
 | cascode_gate_open (extraction) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
-| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:04 | 0:04 |
-| tank_single_cut (core_range) | biops_core | 9 | 16.9 | 24:17 | 28:42 |
-| DRC | biops_core | 1 | CPU not measured | 0:16 | 0:16 |
+| tank_single_cut (extraction) | biops_core | 1 | CPU not measured | 0:06 | 0:06 |
+| tank_single_cut (core_range) | biops_core | 9 | 12.8 | 17:55 | 20:59 |
+| DRC | biops_core | 1 | CPU not measured | 0:15 | 0:15 |
 | LVS | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
 | cascode_gate_open (LVS) | biops_core | 1 | CPU not measured | 0:02 | 0:02 |
-| extraction | biops_core | 1 | CPU not measured | 0:05 | 0:05 |
-| Total | | 145 | 1053.3 | | 2:26:02 |
+| extraction | biops_core | 1 | CPU not measured | 0:06 | 0:06 |
+| Total | | 145 | 787.6 | | 1:43:08 |
 
-`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run, and another extraction of the same drawing fails on others). The first run of a state tries dynamic gmin stepping alone, since under KLU no later fallback has found the operating point after it fails. Such a state has its operating point found by the sparse solver and written as nodesets, and runs again under KLU from them; only if that fails too does it run whole with the sparse solver. The codes bench at tt, at 28 and at 24.25 GHz, ran so on another extraction of the same drawing, which failed on other states, and gave the figures of the sign-off run of commit 24792da within 0.0001 degrees, 0.001 mV and 0.0001 dB. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run). The model bench's chain reference is the codes deck at tt, which the codes bench runs too: benches/parts.py keeps a run's files in build/shared under a digest of the header, the netlist, the deck and the script, and whichever of the two benches takes that digest's lock first simulates while the other waits and copies the files, each checked against its own digest. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
+`make test` runs the two configurations side by side. Every ngspice process that a bench starts waits for one of a machine-wide pool of slots, one per core (benches/slots.py), so the parts of long benches and the two configurations never oversubscribe the cores and the run is bound by the CPU time it needs. Sign-off starts the runs in the order of the rows that read them, so the model bench and irr_drive start late, and their ngspice processes take freed slots before the others. Every part runs with the KLU solver, which takes about 60% of the sparse solver's time on the extracted chain. Its operating point fails on some states, and which ones depends on the state's parameters and the netlist (the same deck fails on the same states run after run, and another extraction of the same drawing fails on others). The first run of a state tries dynamic gmin stepping alone, since under KLU no later fallback has found the operating point after it fails. Such a state has its operating point found by the sparse solver and written as nodesets, and runs again under KLU from them; only if that fails too does it run whole with the sparse solver. The codes bench at tt, at 28 and at 24.25 GHz, ran so on another extraction of the same drawing, which failed on other states, and gave the figures of the sign-off run of commit 24792da within 0.0001 degrees, 0.001 mV and 0.0001 dB. The settled readings set the time: the codes bench reads 128 states of 6.85 ns at a 1 ps step (162 CPU-minutes in the 45b71f1 run, 327 in the 24792da run and 262 in the 4ab77da run). The model bench's chain reference is the codes deck at tt, which the codes bench runs too: benches/parts.py keeps a run's files in build/shared under a digest of the header, the netlist, the deck and the script, and whichever of the two benches takes that digest's lock first simulates while the other waits and copies the files, each checked against its own digest. A wider DAC tree that would let them read earlier misses the settle row (doc/failures.rst). The planted fault code_bits_crossed reruns the model's tap check (a minute) instead of the whole model bench, and the tank bench, which no row reads, runs only by `make tank`.
 
 ## Layout of the repository
 
@@ -151,7 +151,7 @@ The whole `.ci/run` of commit 24792da in a clean clone with an empty HOME took 1
 | logic/ | phase_control, the serial phase-word logic |
 | flow/ | The OpenROAD flow configuration, constraints and the script that prints slack and violations |
 | layout/ | The core's klayout.db script, the generator of its PNG and the wiring arithmetic |
-| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks), channel_map.spice (the tank state for each LO frequency), measure.py, the measurement module every bench calls, parts.py, which runs a deck as states side by side and prints their CPU time, and slots.py, the machine-wide pool of ngspice slots |
+| benches/ | The ngspice decks that signoff runs, chain.spice (sources and loads shared by the chain decks), channel_map.spice (the tank state for each LO frequency), measure.py, the measurement module every bench calls, parts.py, which runs a deck as states side by side, prints their CPU time and can keep a run's files for a later run of the same inputs, and slots.py, the machine-wide pool of ngspice slots |
 | benches/model/ | The model bench: its deck fragments, the phase-map testbench, model.py, which runs, fits, evaluates and compares, and taps.py, the check of the model's string taps against the chain |
 | benches/logic/ | The self-checking logic bench and the Icarus reset test, run by benches/logic.py |
 | benches/blocks/ | Block testbenches and configurations run by hand (range with layout loads, noise, tank, settled codes) |
