@@ -102,7 +102,7 @@ These run by hand and are not part of CI:
 
 ### Run time
 
-The whole `.ci/run` of commit 4ab77da in a clean clone with an empty HOME took 103.7 minutes on 8 cores (6213 s for `make test`; the span below is 1:43:08) with no other run on the machine, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. Every figure of the chain configuration is within 0.0023 in its own unit of the sign-off run of commit 24792da, which took 146.5 minutes and 1053 CPU-minutes on the same kind of machine. This kind of machine takes about twice the CPU time of the fastest here, where the same runs of commit 45b71f1 took 74.2 minutes and 493 CPU-minutes. The run is inside the landing's 120 minutes and over the 40 minute limit (ci_time, listed). The table below is made by `make bench-time` from the 4ab77da run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points. The model bench took the codes bench's files at tt and simulated its block runs alone.
+The whole `.ci/run` of commit 4ab77da in a clean clone with an empty HOME took 103.7 minutes on 8 cores (6213 s for `make test`; the span below is 1:43:08) with no other run on the machine, and ended green: the chain configuration in SIGNOFF OPEN (edge_swing, listed) and the core's in SIGNOFF PASS. Every figure of the chain configuration is within 0.0023 in its own unit of the sign-off run of commit 24792da, which took 146.5 minutes and 1053 CPU-minutes on the same kind of machine. This kind of machine takes about twice the CPU time of the fastest here, where the same runs of commit 45b71f1 took 74.2 minutes and 493 CPU-minutes. A second whole run, of commit 1e9f2d7, whose code is that of 4ab77da, took 98.9 minutes and 747.4 CPU-minutes on the same machine and ended the same way. The runs are inside the landing's 120 minutes and over the 40 minute limit (ci_time, listed). The table below is made by `make bench-time` from the 4ab77da run's folders. CPU-minutes are summed from the CPU time of each ngspice process, which benches/parts.py and the model bench print. A run's wall time includes the time it waited for a slot, and the span runs from a bench's first start to its last end. DRC, LVS and extraction are signoff's own tools, whose CPU time no bench prints, and model_taps prints none for its operating points. The model bench took the codes bench's files at tt and simulated its block runs alone.
 
 | Bench | Configuration | Runs | CPU-minutes | Longest run | Span |
 |---|---|---|---|---|---|
