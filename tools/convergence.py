@@ -713,7 +713,7 @@ def document(results, skipped, methods, partial):
         "A step counts as converged when every figure that a bench prints stays within its tolerance of the "
         "same bench run at half the step. The half-step run simulates a copy of the bench's deck in which the "
         "step and the largest step of every tran line are halved (the supply ramps of the stress bench too), "
-        f"and the model bench is given half its --step-ps. {plan_text(results)} The tolerance is set by the "
+        f"and the model bench is given half its --step-ps and, as its chain reference, the halved copy of the codes deck. {plan_text(results)} The tolerance is set by the "
         "unit at the end of the figure's name.")
     lines += table(["Figure", "Tolerance", "Difference"], [
         ["phase (``_deg``)", "0.5 deg", "half-step less normal, wrapped to plus or minus 180 deg"],
